@@ -1,0 +1,50 @@
+# rumgrid: layouts, tests and sign-off of dac10_msb
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+CONFIG := signoff/dac10_msb.toml
+GDS_DIR := build/gds
+CELLS := current_cell switch_pair unary_cell
+
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+.PHONY: all layout check-repeat pytest test signoff clean lvs-klayout
+
+all: layout signoff
+
+layout:
+	$(KLAYOUT) -zz -rd out=$(GDS_DIR) -r scripts/make_layout.py
+
+# Build twice into scratch folders and compare byte for byte
+check-repeat:
+	rm -rf build/repeat
+	$(KLAYOUT) -zz -rd out=build/repeat/a -r scripts/make_layout.py
+	$(KLAYOUT) -zz -rd out=build/repeat/b -r scripts/make_layout.py
+	for cell in $(CELLS); do \
+	  cmp build/repeat/a/$$cell.gds build/repeat/b/$$cell.gds || exit 1; \
+	  cmp build/repeat/a/$$cell.gds $(GDS_DIR)/$$cell.gds || exit 1; \
+	  echo "same GDS twice: $$cell"; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+test: layout pytest check-repeat lvs-klayout signoff
+
+clean:
+	rm -rf build
+
+# Kit's KLayout LVS deck on each cell (needs make layout first)
+LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+LVS_PYTHON ?= $(PYTHON_EXE)
+LVS_TIMEOUT ?= 600
+LVS_DIR := build/lvs-klayout
+
+lvs-klayout:
+	$(PYTHON) scripts/lvs_klayout.py --deck "$(LVS_DECK)" --deck-python "$(LVS_PYTHON)" \
+	  --timeout $(LVS_TIMEOUT) --gds $(GDS_DIR) --schematics cells --out $(LVS_DIR) $(CELLS)

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of rumgrid was reviewed before any design work (findings F1 to F11),
+and a second review of the plan added further cases (R2-1 onwards). Each row
+names the case that fails, how severe it is, the fix that the design carries,
+and the row, test or run that covers it. A finding whose part is not built
+yet says so, and its rows stay on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 25 35
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - An output cascode above the switch leaves its emitter node to be
+       recharged by its own decaying current, so the tail needs about 10 ns
+       to fall below 0.5 LSB.
+     - high
+     - The stack is legs, cascode, switch, and the switch drives the outputs.
+       The settling measurement takes its final value from an operating
+       point.
+     - Cell: rows ``unary_settle`` (both edges, 12.5 and 25 ohm) and
+       ``unary_vce`` (DC each way and over both edges), five corners.
+       Block: the ``settle`` row is not built yet (pending).
+   * - F2
+     - A bias follower fed from AVDD, a beta-helper replica and an
+       sg13_lv_nmos on VB0 exceed 1.5 V VCE or 1.32 V.
+     - high
+     - Every bias device is budgeted at five corners, with dropped or
+       cascoded collectors and a resistor or npn13G2 above every LV NMOS
+       sink.
+     - Not built yet: the bias block and the block's ``vce`` and
+       ``lv_stress`` rows (pending).
+   * - F3
+     - A router that swaps two switch inputs, or reads the placement upside
+       down, passes LVS, INL and the rebuild check.
+     - high
+     - An own check traces every D and DB label to the slot it drives and
+       compares it with ``placement.csv``.
+     - Not built yet: the order check and its planted fault (pending).
+   * - F4
+     - Step II of the balanced algorithm can retry forever, because the
+       margin Δxy below 1 can never be met on the 6-bit grid.
+     - high
+     - Step II caps the subset size, widens the failing margin in fixed steps
+       up to a fixed count, records the margins used, and raises
+       ``MarginsExhausted`` past the count.
+     - Not built yet: the sequence library (pending).
+   * - F5
+     - The binary bank's slot taken out of a 64-cell scheme adds up to
+       0.40 LSB of INL.
+     - high
+     - The sequence is generated for the 63-slot outline with that slot as a
+       hole.
+     - Not built yet: the sequence library and the placer (pending).
+   * - F6
+     - The 1.1 × bound test and the swap fault cannot fail cleanly: the exact
+       bound raises on 256 sources, floats defeat the count method, and a
+       swap of twin sources changes nothing.
+     - high
+     - The test compares against equation 2, the exact bound works on
+       integer-scaled errors and raises ``BoundUndecided`` past its state
+       count, and the swap fault is pinned to a Step III pair with unequal
+       errors.
+     - Not built yet: the sequence library and the swap fault (pending).
+   * - F7
+     - Half an LSB is 1 µA on a 2 mA branch, below what ngspice resolves at
+       a reltol of 1e-3.
+     - medium
+     - Output current is sensed through 0 V sources, and current and
+       settling benches run at a reltol of 1e-5.
+     - Cell: the ``unary`` and ``unary_pair`` benches, the tenfold tolerance
+       run recorded in the bench guide, and the single-pole test of the
+       settling measurement (``tests/test_settle.py``). Block benches are not
+       built yet.
+   * - F8
+     - Four legs give a cell spread of 0.16 to 0.19 %, above the 0.15 % that
+       40 of 40 INL samples need, and a fault on one leg of six would not be
+       caught.
+     - medium
+     - Six rppd legs at w = 0.5 µm, and the planted fault lengthens every leg
+       of the first-switched cell.
+     - Cell: row ``unary_sigma`` (two extracted cells on one replica, 40
+       samples at each of the five corners). It showed that one npn13G2 a
+       leg exceeds the budget at 125 C, so a leg now has three in parallel
+       over its resistor. Block: ``inl_mc``, ``dnl_mc`` and the rppd fault
+       are not built yet (pending).
+   * - F9
+     - A replica of one cell fed with 50 µA sets full scale to 3.2 mA.
+     - medium
+     - IREF is 31.281 µA, one cell's current, so the replica is one cell
+       whatever the leg count.
+     - Cell: row ``unary_iout`` (replica of six legs, ratio 1). Block: the
+       ``ifs`` row and the bias block are not built yet (pending).
+   * - F10
+     - The paper comparison would print our figures a factor of 4 (6-bit) or
+       2 (8-bit symmetric) from the paper's, and a 21-point sweep gives 1.47
+       where the paper has 1.56.
+     - medium
+     - Cells are weighted by area in 8-bit unit cells, and the sweep uses the
+       paper's 9-point grid.
+     - Not built yet: the test that reproduces the published bounds
+       (pending).
+   * - F11
+     - The plan's CI steps added up to 77 minutes against a 60-minute limit.
+     - high
+     - CI is budgeted at 60 minutes on 2 cores, with 40 minutes for
+       ``signoff run``.
+     - The closing note of each landing gives the wall time of ``.ci/run``
+       and ``signoff run`` with the core count.
+   * - R2-1
+     - No check holds the shipped 63-slot order to a quadratic gradient. The
+       63-slot case sweeps linear errors only, and the quadratic case runs on
+       the point-symmetric 8-bit array, where a shift of the centre adds the
+       same error to every source. An order that switches opposite corners
+       first cancels linear errors but, under a centred 0.01 quadratic field
+       with weight 4, reaches about 28 LSB against 1.1 from equation 2.
+     - high
+     - The committed 63-slot ``placement.csv`` must hold its worst INL within
+       a stated multiple of equation 2 under quadratic fields with the centre
+       swept over the array, and under linear and quadratic fields combined.
+     - Not built yet: the sequence library and this acceptance case
+       (pending, ``rumgrid:test:placement_quadratic``).

@@ -1,0 +1,49 @@
+"""HBT differential switch pair"""
+
+from rumgrid.cells import draw, npn
+
+OFFSET = 4.0
+HALF_WIDTH = 8.0
+COMMON_HALF = 0.3
+
+
+def switch_pair(layout):
+    cell = layout.cell("switch_pair")
+    if cell is not None:
+        return cell
+    cell = layout.create_cell("switch_pair")
+
+    # devices, D side on the left
+    for x in (-OFFSET, OFFSET):
+        npn.npn13g2(cell, x, 0.0)
+    ring_bottom = npn.RING_OUTER[1]
+    draw.box(cell, "Metal1", -HALF_WIDTH, ring_bottom, HALF_WIDTH, ring_bottom + npn.RING_WIDTH)
+
+    # common emitters in Metal2
+    draw.box(cell, "Metal2", -HALF_WIDTH, -COMMON_HALF, HALF_WIDTH, COMMON_HALF)
+
+    # bases and collectors out to the sides
+    base_y = npn.BASE_BAR[1], npn.BASE_BAR[3]
+    collector_y = npn.COLLECTOR_BAR[1], npn.COLLECTOR_BAR[3]
+    draw.box(cell, "Metal1", -HALF_WIDTH, base_y[0], -OFFSET, base_y[1])
+    draw.box(cell, "Metal1", HALF_WIDTH, base_y[0], OFFSET, base_y[1])
+    draw.box(cell, "Metal1", -HALF_WIDTH, collector_y[0], -OFFSET, collector_y[1])
+    draw.box(cell, "Metal1", HALF_WIDTH, collector_y[0], OFFSET, collector_y[1])
+
+    label_switch_pair(cell, 0.0, 0.0)
+    return cell
+
+
+def label_switch_pair(cell, x, y):
+    """Label the pair's ports at the outer ends of its wires."""
+    edge = 0.5
+    left, right = x - HALF_WIDTH, x + HALF_WIDTH
+    base = (y + npn.BASE_BAR[1], y + npn.BASE_BAR[3])
+    collector = (y + npn.COLLECTOR_BAR[1], y + npn.COLLECTOR_BAR[3])
+    draw.pin(cell, "Metal1", left, base[0], left + edge, base[1], "D")
+    draw.pin(cell, "Metal1", right - edge, base[0], right, base[1], "DB")
+    draw.pin(cell, "Metal1", left, collector[0], left + edge, collector[1], "IOUTP")
+    draw.pin(cell, "Metal1", right - edge, collector[0], right, collector[1], "IOUTN")
+    draw.pin(cell, "Metal2", right - edge, y - COMMON_HALF, right, y + COMMON_HALF, "COM")
+    ring_bottom = y + npn.RING_OUTER[1]
+    draw.pin(cell, "Metal1", right - edge, ring_bottom, right, ring_bottom + npn.RING_WIDTH, "AVSS")

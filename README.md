@@ -1,0 +1,78 @@
+# rumgrid
+
+rumgrid is a Python library on `klayout.db` that places, wires and signs off
+unary current-source arrays for current-steering DACs in IHP SG13G2. It
+treats the switching order as a design variable, tells a linear gradient
+from a quadratic one, and reports what its router adds. Its first block,
+`dac10_msb`, is the MSB segment of a 10-bit segmented DAC: 63 unary
+npn13G2 cells with rppd degeneration, HBT switch pairs, stacked cascodes, a
+4-bit binary bank, an LV NMOS bias mirror, dummy rows and a guard ring.
+
+## Set-up and use
+
+On a fresh machine with the tools below, two commands do everything:
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout from source and runs `signoff run signoff/dac10_msb.toml`, printing its verdict |
+| `make test` | builds the layouts, runs pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck on every cell, and runs `signoff run` |
+
+`.ci/run` installs what the tests use, runs `make test`, and prints the
+pending list.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list
+(`signoff/pending`), which holds every row, cell and fault of the
+specification that is not met or not built yet.
+
+## Tools
+
+The project needs these on PATH, and the IHP SG13G2 kit in
+`$PDK_ROOT/ihp-sg13g2`:
+
+| Tool | Version used | Used for |
+|---|---|---|
+| `signoff` | 1.6c | the sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch |
+| KLayout | 0.30.8 | cell generators (SG13_dev PCells), the kit's DRC and LVS decks |
+| ngspice | 45 | benches |
+| Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS inside `signoff` |
+| Python | 3.11, with NumPy and the `klayout` module | the library and its tests |
+
+`.ci/run` installs pytest and the `rumgrid` package itself with pip, and
+`make` and `diffutils` with apt-get where they are missing. The plan names
+NumPy and `klayout.db`, which are both served here and used as they are.
+matplotlib, named for the sequence plots, is not installed yet because
+nothing built so far draws a plot.
+
+The kit's ngspice set-up reads `$PDK`, which points at another kit on these
+machines, so the Makefile exports `PDK=ihp-sg13g2`.
+
+## Layout
+
+| Make target | Output |
+|---|---|
+| `make layout` | `build/gds/{current_cell,switch_pair,unary_cell}.gds` |
+| `make check-repeat` | builds twice and compares the GDS byte for byte |
+| `make lvs-klayout` | the kit's KLayout LVS deck on each cell, against its schematic |
+| `make pytest` | the library's tests |
+| `make signoff` | `signoff run signoff/dac10_msb.toml` |
+
+The generators are in `rumgrid/cells/`, one function a primitive, and run
+inside `klayout -zz` with `KLAYOUT_PATH` pointing at the kit's KLayout
+folder, since the SG13_dev PCells are loaded from there. The schematics are
+SPICE, written by hand, in `cells/`.
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `current_cell` | C, B, AVSS | one leg: three npn13G2 in parallel over one rppd emitter resistor (w = 0.5 µm, 10 segments of 28.84 µm, about 0.8 V at tt) |
+| `switch_pair` | IOUTP, IOUTN, D, DB, COM, AVSS | two npn13G2 with common emitters; D high steers the current to IOUTP |
+| `unary_cell` | IOUTP, IOUTN, D, DB, VB0, VBCAS, AVSS | six legs on VB0, one cascode on VBCAS, one switch pair; 31.28 µA (16 LSB), 42.6 × 59.3 µm |
+
+Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
+A leg has three npn13G2 because the kit gives each instance a 10 % area
+sigma whatever its size, and one device a leg left the cell's spread above
+the 0.15 % budget at 125 C.
+The benches of the unary cell and their results are described in
+`doc/benches.rst`, and the review findings in `doc/design_review.rst`.
