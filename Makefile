@@ -22,7 +22,7 @@ check-repeat:
 	rm -rf build/repeat
 	$(KLAYOUT) -zz -rd out=build/repeat/a -r scripts/make_layout.py
 	$(KLAYOUT) -zz -rd out=build/repeat/b -r scripts/make_layout.py
-	for cell in $(CELLS); do \
+	@for cell in $(CELLS); do \
 	  cmp build/repeat/a/$$cell.gds build/repeat/b/$$cell.gds || exit 1; \
 	  cmp build/repeat/a/$$cell.gds $(GDS_DIR)/$$cell.gds || exit 1; \
 	  echo "same GDS twice: $$cell"; \

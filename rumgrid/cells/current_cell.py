@@ -94,15 +94,11 @@ def bridge_implants(cell, resistor, x, top):
         draw.box(cell, name, x - half, bottom, x + half, upper)
 
 
-def current_cell(layout):
-    cell = layout.cell("current_cell")
-    if cell is not None:
-        return cell
-    cell = layout.create_cell("current_cell")
+@draw.once
+def current_cell(cell):
     draw_leg(cell, 0.0, 0.0)
     half = npn.PITCH / 2
     draw.pin(cell, "Metal1", -half, npn.BASE_BAR[1], -half + 0.5, npn.BASE_BAR[3], "B")
     draw.pin(cell, "Metal1", -half, npn.COLLECTOR_BAR[1], -half + 0.5, npn.COLLECTOR_BAR[3], "C")
     ring_bottom = npn.RING_OUTER[1]
     draw.pin(cell, "Metal1", -half, ring_bottom, -half + 0.5, ring_bottom + npn.RING_WIDTH, "AVSS")
-    return cell

@@ -1,5 +1,7 @@
 """Drawing primitives for SG13G2"""
 
+import functools
+
 import klayout.db as db
 
 LAYERS = {
@@ -27,6 +29,18 @@ LANDING = 0.4
 CONT = 0.16
 CONT_SPACE = 0.18
 CONT_ENCLOSURE = 0.07
+
+
+def once(build):
+    """Make a generator build its cell once per layout, named after the function."""
+    @functools.wraps(build)
+    def generator(layout):
+        cell = layout.cell(build.__name__)
+        if cell is None:
+            cell = layout.create_cell(build.__name__)
+            build(cell)
+        return cell
+    return generator
 
 
 def new_layout():

@@ -7,12 +7,8 @@ HALF_WIDTH = 8.0
 COMMON_HALF = 0.3
 
 
-def switch_pair(layout):
-    cell = layout.cell("switch_pair")
-    if cell is not None:
-        return cell
-    cell = layout.create_cell("switch_pair")
-
+@draw.once
+def switch_pair(cell):
     # devices, D side on the left
     for x in (-OFFSET, OFFSET):
         npn.npn13g2(cell, x, 0.0)
@@ -30,12 +26,17 @@ def switch_pair(layout):
     draw.box(cell, "Metal1", -HALF_WIDTH, collector_y[0], -OFFSET, collector_y[1])
     draw.box(cell, "Metal1", HALF_WIDTH, collector_y[0], OFFSET, collector_y[1])
 
-    label_switch_pair(cell, 0.0, 0.0)
-    return cell
+    # ports
+    label_switches(cell, 0.0, 0.0)
+    edge = 0.5
+    draw.pin(cell, "Metal2", HALF_WIDTH - edge, -COMMON_HALF, HALF_WIDTH, COMMON_HALF, "COM")
+    ring_bottom = npn.RING_OUTER[1]
+    draw.pin(cell, "Metal1", HALF_WIDTH - edge, ring_bottom,
+             HALF_WIDTH, ring_bottom + npn.RING_WIDTH, "AVSS")
 
 
-def label_switch_pair(cell, x, y):
-    """Label the pair's ports at the outer ends of its wires."""
+def label_switches(cell, x, y):
+    """Label D, DB, IOUTP and IOUTN at the outer ends of a pair placed at (x, y)."""
     edge = 0.5
     left, right = x - HALF_WIDTH, x + HALF_WIDTH
     base = (y + npn.BASE_BAR[1], y + npn.BASE_BAR[3])
@@ -44,6 +45,3 @@ def label_switch_pair(cell, x, y):
     draw.pin(cell, "Metal1", right - edge, base[0], right, base[1], "DB")
     draw.pin(cell, "Metal1", left, collector[0], left + edge, collector[1], "IOUTP")
     draw.pin(cell, "Metal1", right - edge, collector[0], right, collector[1], "IOUTN")
-    draw.pin(cell, "Metal2", right - edge, y - COMMON_HALF, right, y + COMMON_HALF, "COM")
-    ring_bottom = y + npn.RING_OUTER[1]
-    draw.pin(cell, "Metal1", right - edge, ring_bottom, right, ring_bottom + npn.RING_WIDTH, "AVSS")

@@ -3,7 +3,7 @@
 from rumgrid.cells import draw, npn
 from rumgrid.cells.current_cell import (DEVICES, GROUND_STRAP_X, STRAP_X, collector_y,
                                         current_cell, ring_y)
-from rumgrid.cells.switch_pair import HALF_WIDTH, COMMON_HALF, switch_pair
+from rumgrid.cells.switch_pair import COMMON_HALF, HALF_WIDTH, label_switches, switch_pair
 
 LEGS = 6
 WIDTH = LEGS * npn.PITCH
@@ -11,11 +11,9 @@ CASCODE_X = 7.0
 SWITCH_X = 25.5
 
 
-def unary_cell(layout):
-    cell = layout.cell("unary_cell")
-    if cell is not None:
-        return cell
-    cell = layout.create_cell("unary_cell")
+@draw.once
+def unary_cell(cell):
+    layout = cell.layout()
     leg = current_cell(layout)
     pair = switch_pair(layout)
     upper = DEVICES * npn.ROW_HEIGHT
@@ -61,10 +59,4 @@ def unary_cell(layout):
     draw.pin(cell, "Metal1", 0.0, base[0], edge, base[1], "VBCAS")
     draw.pin(cell, "Metal1", 0.0, npn.RING_OUTER[1], edge,
              npn.RING_OUTER[1] + npn.RING_WIDTH, "AVSS")
-    left = SWITCH_X - HALF_WIDTH
-    right = SWITCH_X + HALF_WIDTH
-    draw.pin(cell, "Metal1", left, base[0], left + edge, base[1], "D")
-    draw.pin(cell, "Metal1", right - edge, base[0], right, base[1], "DB")
-    draw.pin(cell, "Metal1", left, collector[0], left + edge, collector[1], "IOUTP")
-    draw.pin(cell, "Metal1", right - edge, collector[0], right, collector[1], "IOUTN")
-    return cell
+    label_switches(cell, SWITCH_X, upper)

@@ -74,5 +74,6 @@ Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
 sigma whatever its size, and one device a leg left the cell's spread above
 the 0.15 % budget at 125 C.
-The benches of the unary cell and their results are described in
-`doc/benches.rst`, and the review findings in `doc/design_review.rst`.
+The benches of the unary cell and their results are described in *Unary
+cell benches*, and the review findings and what covers them in *Design
+review*, both under `doc/`.
