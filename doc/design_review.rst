@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of rumgrid was reviewed before any design work (findings F1 to F11),
-and a second review of the plan added further cases (R2-1 onwards). Each row
-names the case that fails, how severe it is, the fix that the design carries,
-and the row, test or run that covers it. A finding whose part is not built
+Findings F1 to F11 come from the design review of the plan that preceded any
+design work, and cases R2-1 onwards from a second review, which read the plan
+and the specification without simulating. Each row names the case that fails,
+how severe it is, the fix that the design carries, and the row, test or run
+that covers it. A finding whose part is not built
 yet says so, and its rows stay on the pending list (``signoff/pending``).
 
 .. list-table::
