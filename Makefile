@@ -41,7 +41,7 @@ clean:
 
 # Kit's KLayout LVS deck on each cell (needs make layout first)
 LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
-LVS_PYTHON ?= $(PYTHON_EXE)
+LVS_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LVS_TIMEOUT ?= 600
 LVS_DIR := build/lvs-klayout
 

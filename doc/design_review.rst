@@ -5,8 +5,8 @@ Findings F1 to F11 come from the design review of the plan that preceded any
 design work, and cases R2-1 onwards from a second review, which read the plan
 and the specification without simulating. Each row names the case that fails,
 how severe it is, the fix that the design carries, and the row, test or run
-that covers it. A finding whose part is not built
-yet says so, and its rows stay on the pending list (``signoff/pending``).
+that covers it. A finding whose part is not built yet says so, and its rows
+stay on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

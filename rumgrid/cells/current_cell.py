@@ -12,18 +12,6 @@ STRAP_X = 2.9
 GROUND_STRAP_X = 1.6
 
 
-def base_y(row_y):
-    return row_y + (npn.BASE_BAR[1] + npn.BASE_BAR[3]) / 2
-
-
-def collector_y(row_y):
-    return row_y + (npn.COLLECTOR_BAR[1] + npn.COLLECTOR_BAR[3]) / 2
-
-
-def ring_y(row_y):
-    return row_y + npn.RING_OUTER[1] + npn.RING_WIDTH / 2
-
-
 def draw_leg(cell, x, y):
     """Draw one leg with its lowest npn at (x, y); rails end at x +- PITCH/2."""
     half = npn.PITCH / 2
@@ -42,7 +30,8 @@ def draw_leg(cell, x, y):
     # join the rows: emitters in Metal2, bases, collectors and ground in Metal3
     draw.box(cell, "Metal2", x - 0.25, rows[0] + npn.EMITTER_M2[1],
              x + 0.25, rows[-1] + npn.EMITTER_M2[3])
-    straps = ((x - STRAP_X, base_y), (x + STRAP_X, collector_y), (x + GROUND_STRAP_X, ring_y))
+    straps = ((x - STRAP_X, npn.base_y), (x + STRAP_X, npn.collector_y),
+              (x + GROUND_STRAP_X, npn.ring_y))
     for strap_x, rail_y in straps:
         for row_y in rows:
             draw.via(cell, strap_x, rail_y(row_y), "Metal1", "Metal3")

@@ -21,6 +21,13 @@ def npn13g2(cell, x, y):
     return device
 
 
-def at(shape, x, y):
-    x1, y1, x2, y2 = shape
-    return (x + x1, y + y1, x + x2, y + y2)
+def base_y(row_y):
+    return row_y + (BASE_BAR[1] + BASE_BAR[3]) / 2
+
+
+def collector_y(row_y):
+    return row_y + (COLLECTOR_BAR[1] + COLLECTOR_BAR[3]) / 2
+
+
+def ring_y(row_y):
+    return row_y + RING_OUTER[1] + RING_WIDTH / 2

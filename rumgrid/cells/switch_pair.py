@@ -19,12 +19,12 @@ def switch_pair(cell):
     draw.box(cell, "Metal2", -HALF_WIDTH, -COMMON_HALF, HALF_WIDTH, COMMON_HALF)
 
     # bases and collectors out to the sides
-    base_y = npn.BASE_BAR[1], npn.BASE_BAR[3]
-    collector_y = npn.COLLECTOR_BAR[1], npn.COLLECTOR_BAR[3]
-    draw.box(cell, "Metal1", -HALF_WIDTH, base_y[0], -OFFSET, base_y[1])
-    draw.box(cell, "Metal1", HALF_WIDTH, base_y[0], OFFSET, base_y[1])
-    draw.box(cell, "Metal1", -HALF_WIDTH, collector_y[0], -OFFSET, collector_y[1])
-    draw.box(cell, "Metal1", HALF_WIDTH, collector_y[0], OFFSET, collector_y[1])
+    base = npn.BASE_BAR[1], npn.BASE_BAR[3]
+    collector = npn.COLLECTOR_BAR[1], npn.COLLECTOR_BAR[3]
+    draw.box(cell, "Metal1", -HALF_WIDTH, base[0], -OFFSET, base[1])
+    draw.box(cell, "Metal1", HALF_WIDTH, base[0], OFFSET, base[1])
+    draw.box(cell, "Metal1", -HALF_WIDTH, collector[0], -OFFSET, collector[1])
+    draw.box(cell, "Metal1", HALF_WIDTH, collector[0], OFFSET, collector[1])
 
     # ports
     label_switches(cell, 0.0, 0.0)

@@ -1,8 +1,7 @@
 """Unary cell: six legs, cascode and switch pair"""
 
 from rumgrid.cells import draw, npn
-from rumgrid.cells.current_cell import (DEVICES, GROUND_STRAP_X, STRAP_X, collector_y,
-                                        current_cell, ring_y)
+from rumgrid.cells.current_cell import DEVICES, GROUND_STRAP_X, STRAP_X, current_cell
 from rumgrid.cells.switch_pair import COMMON_HALF, HALF_WIDTH, label_switches, switch_pair
 
 LEGS = 6
@@ -31,7 +30,7 @@ def unary_cell(cell):
     # cascode emitter onto the first leg's collector strap
     strap_x = npn.PITCH / 2 + STRAP_X
     draw.via(cell, strap_x, upper, "Metal2", "Metal3")
-    draw.box(cell, "Metal3", strap_x - 0.145, collector_y(upper - npn.ROW_HEIGHT),
+    draw.box(cell, "Metal3", strap_x - 0.145, npn.collector_y(upper - npn.ROW_HEIGHT),
              strap_x + 0.145, upper)
 
     # cascode base out to the left edge
@@ -49,9 +48,9 @@ def unary_cell(cell):
 
     # ground strap of the first leg up to the upper ring rail
     strap_x = npn.PITCH / 2 + GROUND_STRAP_X
-    draw.via(cell, strap_x, ring_y(upper), "Metal1", "Metal3")
-    draw.box(cell, "Metal3", strap_x - 0.145, ring_y(upper - npn.ROW_HEIGHT),
-             strap_x + 0.145, ring_y(upper))
+    draw.via(cell, strap_x, npn.ring_y(upper), "Metal1", "Metal3")
+    draw.box(cell, "Metal3", strap_x - 0.145, npn.ring_y(upper - npn.ROW_HEIGHT),
+             strap_x + 0.145, npn.ring_y(upper))
 
     # ports
     edge = 0.5
