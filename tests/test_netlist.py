@@ -22,8 +22,8 @@ def test_two_level_paths_and_nodes(cases):
     assert all(device.model == "npn13g2" for device in found)
 
 
-def test_flat_nodes_are_ngspice_vectors(cases):
-    (op,) = read_raw(cases / "hbt" / "op.raw")
+def test_flat_nodes_are_ngspice_vectors(cases, hbt_run):
+    (op,) = read_raw(hbt_run / "op.raw")
     nodes = {node for device in instances(cases / "hbt" / "deck.sp", "xdut", "npn13g2")
              for node in device.nodes if node != "0"}
     assert nodes == {"out", "bias", "aux", "xdut.tail"} | {f"xdut.x{k}.e" for k in range(1, 7)}

@@ -1,5 +1,7 @@
 """Raw file reader tests"""
 
+import shutil
+
 import numpy as np
 import pytest
 
@@ -7,10 +9,10 @@ from rumgrid.measure import MeasureError
 from rumgrid.measure.rawfile import RawFileError, parse_raw, read_raw
 
 
-# Real ngspice files
+# Real ngspice files, simulated once a test session
 
-def test_real_op_and_tran_plots(cases):
-    plots = read_raw(cases / "rc" / "multi.raw")
+def test_real_op_and_tran_plots(rc_run):
+    plots = read_raw(rc_run / "multi.raw")
     assert [plot.name for plot in plots] == ["Operating Point", "Transient Analysis"]
 
     op, tran = plots
@@ -25,15 +27,15 @@ def test_real_op_and_tran_plots(cases):
     assert np.all(np.diff(tran.vectors["time"]) > 0)
 
 
-def test_real_tran_matches_multi_plot_file(cases):
-    (tran,) = read_raw(cases / "rc" / "tran.raw")
-    multi = read_raw(cases / "rc" / "multi.raw")[1]
+def test_real_tran_matches_multi_plot_file(rc_run):
+    (tran,) = read_raw(rc_run / "tran.raw")
+    multi = read_raw(rc_run / "multi.raw")[1]
     assert list(tran.vectors) == ["time", "v(out)", "i(v1)"]
     assert np.array_equal(tran.vectors["v(out)"], multi.vectors["v(out)"])
 
 
-def test_real_hierarchical_names(cases):
-    (op,) = read_raw(cases / "hbt" / "op.raw")
+def test_real_hierarchical_names(hbt_run):
+    (op,) = read_raw(hbt_run / "op.raw")
     assert len(op.vectors) == 50
     assert "v(xdut.x1.e)" in op.vectors
     assert "v(xdut.tail)" in op.vectors
@@ -146,8 +148,8 @@ def test_unknown_flag(make_raw):
         parse_raw(make_raw(["time", "v(a)"], [[0, 1]], flags="real unpadded"))
 
 
-def test_binary_file(cases, tmp_path):
-    text = (cases / "rc" / "op_low.raw").read_text()
+def test_binary_file(rc_run, tmp_path):
+    text = (rc_run / "op_low.raw").read_text()
     binary = text[:text.index("Values:")] + "Binary:\n\0\0\0\0"
     path = tmp_path / "binary.raw"
     path.write_text(binary)
@@ -169,3 +171,36 @@ def test_zero_points(make_raw):
 def test_garbage_before_title():
     with pytest.raises(RawFileError, match="Title:"):
         parse_raw("hello\nTitle: x\n")
+
+
+def test_cut_inside_last_value(rc_run):
+    text = (rc_run / "tran.raw").read_text()
+    with pytest.raises(RawFileError, match="truncated"):
+        parse_raw(text[:text.rindex("e-")])
+
+
+# Simulation of the decks
+
+def test_ngspice_missing_from_path(ngspice, cases, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        ngspice(cases / "rc" / "deck.sp", tmp_path, ["tran.raw"])
+
+
+def test_failed_run(ngspice, tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* two sources on one node\nV1 a 0 1\nV2 a 0 2\n"
+                    ".control\nset num_threads=1\nop\n.endc\n.end\n")
+    with pytest.raises(pytest.fail.Exception, match="exit 1"):
+        ngspice(deck, tmp_path, [])
+
+
+def test_missing_output(ngspice, cases, tmp_path):
+    with pytest.raises(pytest.fail.Exception, match=r"missing \['absent.raw'\]"):
+        ngspice(cases / "rc" / "deck.sp", tmp_path, ["tran.raw", "absent.raw"])
+
+
+def test_wrong_kit(ngspice, cases, spiceinit, tmp_path):
+    shutil.copy(spiceinit, tmp_path / ".spiceinit")
+    with pytest.raises(pytest.fail.Exception, match="cornerHBT.lib"):
+        ngspice(cases / "hbt" / "deck.sp", tmp_path, ["op.raw"], {"PDK": "nokit"})

@@ -205,11 +205,10 @@ def test_command_line_missing_tran(two_edges, tmp_path, capsys):
 
 # Real ngspice RC step, tau 1 ns, 10 ps ramp
 
-def test_process_on_real_rc(cases):
-    rc = cases / "rc"
+def test_process_on_real_rc(rc_run):
     result = subprocess.run(
-        [sys.executable, "-m", "rumgrid.measure.settle", "--tran", rc / "tran.raw",
-         "--signal", "v(out)", "--low", rc / "op_low.raw", "--high", rc / "op_high.raw",
+        [sys.executable, "-m", "rumgrid.measure.settle", "--tran", rc_run / "tran.raw",
+         "--signal", "v(out)", "--low", rc_run / "op_low.raw", "--high", rc_run / "op_high.raw",
          "--edges", "1e-9,6e-9", "--fraction", "1/32"],
         cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
@@ -222,11 +221,10 @@ def test_process_on_real_rc(cases):
     assert figures[1] == pytest.approx(math.log(32) + math.log(1 - math.exp(-5)), rel=0.01)
 
 
-def test_process_fails_when_unsettled(cases):
-    rc = cases / "rc"
+def test_process_fails_when_unsettled(rc_run):
     result = subprocess.run(
-        [sys.executable, "-m", "rumgrid.measure.settle", "--tran", rc / "tran.raw",
-         "--signal", "v(out)", "--low", rc / "op_low.raw", "--high", rc / "op_high.raw",
+        [sys.executable, "-m", "rumgrid.measure.settle", "--tran", rc_run / "tran.raw",
+         "--signal", "v(out)", "--low", rc_run / "op_low.raw", "--high", rc_run / "op_high.raw",
          "--edges", "1e-9,3e-9"],
         cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0

@@ -96,9 +96,9 @@ def test_grounded_emitter_needs_no_vector(tmp_path, write_raw):
     assert stress.vbc.value == pytest.approx(-0.5)
 
 
-def test_real_two_level_cell(cases):
+def test_real_two_level_cell(cases, hbt_run):
     deck = cases / "hbt" / "deck.sp"
-    raws = [cases / "hbt" / "op.raw", cases / "hbt" / "tran.raw"]
+    raws = [hbt_run / "op.raw", hbt_run / "tran.raw"]
     stress = measure_stress(deck, "xdut", raws)
 
     # Recompute the worst by hand
@@ -184,17 +184,17 @@ def run_module(*args):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-def test_process_on_real_files(cases):
+def test_process_on_real_files(cases, hbt_run):
     result = run_module(cases / "hbt" / "deck.sp", "--under", "xdut",
-                        cases / "hbt" / "op.raw", cases / "hbt" / "tran.raw")
+                        hbt_run / "op.raw", hbt_run / "tran.raw")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if JUDGED.match(line))
     assert set(figures) == {"vce_max_v", "vbc_max_v"}
     assert 0 < float(figures["vce_max_v"]) < 2.5
 
 
-def test_process_fails_without_device(cases):
-    result = run_module(cases / "hbt" / "deck.sp", "--under", "xdut.x1", cases / "hbt" / "op.raw")
+def test_process_fails_without_device(cases, hbt_run):
+    result = run_module(cases / "hbt" / "deck.sp", "--under", "xdut.x1", hbt_run / "op.raw")
     assert result.returncode != 0
     assert result.stderr.count("\n") == 1
     assert "no top-level instance" in result.stderr

@@ -55,6 +55,10 @@ def parse_raw(text, source="<raw>"):
         cursor = skip_blank(lines, cursor)
     if not plots:
         raise RawFileError(f"{source}: empty, no plot")
+
+    # Refuse a file without a final line end: a cut inside the last value still reads as a number
+    if not text.endswith(("\n", "\r")):
+        raise RawFileError(f"{source}: truncated: no line end after the last value")
     return plots
 
 

@@ -1,5 +1,5 @@
 * npn13G2 two-level bench
-* Run with the kit's .spiceinit beside it: PDK=ihp-sg13g2 ngspice -b deck.sp
+* Run it from a folder holding the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b <path>/deck.sp
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include models/top.sp
@@ -8,6 +8,8 @@ RA vcc aux 2k
 XDUT out bias aux cell
 XQTOP vcc bias out 0 npn13G2 Nx=1
 .control
+* Set one thread before the first analysis; ngspice 45 starts two by default
+set num_threads=1
 set filetype=ascii
 op
 write op.raw all

@@ -1,9 +1,11 @@
 * rc step, tau 1 ns
-* Run here to rewrite the raw files: rm multi.raw; ngspice -b deck.sp (multi.raw is appended to)
+* Run it from an empty folder: ngspice -b <path>/deck.sp (multi.raw is appended to)
 V1 in 0 dc 0 pulse(0 1 1n 10p 10p 4.99n 20n)
 R1 in out 1k
 C1 out 0 1p
 .control
+* Set one thread before the first analysis; ngspice 45 starts two by default
+set num_threads=1
 set filetype=ascii
 op
 write op_low.raw all
