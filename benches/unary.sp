@@ -38,6 +38,8 @@ XDUT IOUTP IOUTN D DB VB0 VBCAS 0 unary_cell
 .options reltol=1e-5
 
 .control
+* run on one thread; an OpenMP build of ngspice starts two by default
+set num_threads=1
 set filetype=ascii
 
 * solve with D high

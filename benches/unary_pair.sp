@@ -40,6 +40,8 @@ XB IOUTPB IOUTNB DB DBB VB0 VBCAS 0 unary_cell
 .options reltol=1e-5
 
 .control
+* run on one thread; an OpenMP build of ngspice starts two by default
+set num_threads=1
 op
 
 * print one cell's spread from the pair's difference

@@ -2,8 +2,9 @@ Design review
 =============
 
 Findings F1 to F11 come from the design review of the plan that preceded any
-design work, and cases R2-1 onwards from a second review, which read the plan
-and the specification without simulating. Each row names the case that fails,
+design work, F12 to F14 from the review of the plan's changes after the unary
+cell was drawn, and cases R2-1 onwards from a second review, which read the
+plan and the specification without simulating. Each row names the case that fails,
 how severe it is, the fix that the design carries, and the row, test or run
 that covers it. A finding whose part is not built yet says so, and its rows
 stay on the pending list (``signoff/pending``).
@@ -114,6 +115,39 @@ stay on the pending list (``signoff/pending``).
        ``signoff run``.
      - The closing note of each landing gives the wall time of ``.ci/run``
        and ``signoff run`` with the core count.
+   * - F12
+     - The drawn cell could not abut. Its tail rails ran the full cell width,
+       so cells side by side would share one tail and their cascodes would
+       split it by emitter area (about 9 LSB of INL), and a stacked cell
+       broke pSD.b and EXTB.c at the resistor's lower edge.
+     - high
+     - Only AVSS, VB0 and VBCAS reach the cell's edges (Metal1 rails across,
+       Metal4 straps up and down, VBCAS in Metal3 along the top), the tail
+       rails stop 0.2 um short of the side edges, and the resistor's implant
+       and block layers keep 0.31 um from the bottom edge of the prBoundary.
+     - ``unary_tile`` (2 x 2 cells at the prBoundary pitch): signoff's drc and
+       lvs with four separate tails, and ``make lvs-klayout``. The layout is
+       described in *Cell layouts*, section Abutment.
+   * - F13
+     - Each switch edge dips the common node and couples charge into VBCAS
+       and, through the tail, into VB0. With about 1.3 kohm followers and no
+       decoupling the full-scale output is still about 3.9 uA off at 1.5 ns.
+     - high
+     - VB0 and VBCAS each get about 10 pF of MIM decoupling, budgeted in the
+       floorplan. The cell's VBCAS rail runs above the switch pair, away from
+       the D and DB rails.
+     - Not built yet: the bias block and the full-scale settling bench with
+       63 cells (pending). The cell's ``unary_settle`` row holds VBCAS from an
+       ideal source and cannot see this.
+   * - F14
+     - The block's extraction is capacitance-only by default, so trunk and
+       rail IR drop never reach the INL figure, and a cell moves about 0.12 %
+       per mV of its local AVSS.
+     - medium
+     - The block is extracted with ``parasitics = "rc"``, and the trunk
+       report's resistances are compared with the extracted ones.
+     - Not built yet: the block, its linearity bench and the trunk report
+       (pending).
    * - R2-1
      - No check holds the shipped 63-slot order to a quadratic gradient. The
        63-slot case sweeps linear errors only, and the quadratic case runs on

@@ -106,13 +106,15 @@ def npn13g2_line(name, nodes, params, line):
 
 
 def rppd_line(name, nodes, params, line):
-    # Form of the kit's xschem symbol sg13g2_pr/rppd.sym (lvs_format); the
+    # Form of the kit's xschem symbol sg13g2_pr/rppd.sym (lvs_format), with ps
+    # added where the schematic gives it, since the deck compares ps too. The
     # deck's reader replaces the resistance value by 0, so 0 is written here.
     if len(nodes) != 3:
         raise ConversionError(f"rppd needs 3 nodes (A B body): {line}")
-    values = take_params(params, ["w", "l"], {"b": "0", "m": "1"}, line)
+    values = take_params(params, ["w", "l"], {"ps": None, "b": "0", "m": "1"}, line)
+    spacing = f" ps={values['ps']}" if values["ps"] is not None else ""
     return (f"R{name} {nodes[0]} {nodes[1]} 0 $SUB={nodes[2]} $[rppd] "
-            f"w={values['w']} l={values['l']} b={values['b']} m={values['m']}")
+            f"w={values['w']} l={values['l']}{spacing} b={values['b']} m={values['m']}")
 
 
 KIT_DEVICES = {"npn13g2": npn13g2_line, "rppd": rppd_line}

@@ -9,11 +9,13 @@ from rumgrid.cells import draw
 from rumgrid.cells.current_cell import current_cell
 from rumgrid.cells.switch_pair import switch_pair
 from rumgrid.cells.unary_cell import unary_cell
+from rumgrid.cells.unary_tile import unary_tile
 
 GENERATORS = {
     "current_cell": current_cell,
     "switch_pair": switch_pair,
     "unary_cell": unary_cell,
+    "unary_tile": unary_tile,
 }
 
 out = globals().get("out", "build/gds")

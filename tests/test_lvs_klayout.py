@@ -111,6 +111,22 @@ def test_conversion_to_kit_forms(tmp_path):
     assert "X1 C B AVSS leg" in converted.read_text().splitlines()
 
 
+def test_conversion_keeps_every_rppd_parameter(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top A B S\n"
+                "XR1 A N S rppd w=0.5e-6 l=28.84e-6 b=9 ps=0.18e-6\n"
+                "XR2 N B S rppd w=0.5e-6 l=29.25e-6 b=0\n.ends top\n")
+    lines = convert_schematic(top, tmp_path / "out").read_text().splitlines()
+    assert "RR1 A N 0 $SUB=S $[rppd] w=0.5e-6 l=28.84e-6 ps=0.18e-6 b=9 m=1" in lines
+    assert "RR2 N B 0 $SUB=S $[rppd] w=0.5e-6 l=29.25e-6 b=0 m=1" in lines
+
+
+def test_conversion_refuses_unknown_rppd_parameter(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top A B S\n"
+                "XR1 A B S rppd w=0.5e-6 l=2e-6 trise=5\n.ends top\n")
+    with pytest.raises(ConversionError, match="trise"):
+        convert_schematic(top, tmp_path / "out")
+
+
 def test_conversion_refuses_unknown_device(tmp_path):
     top = write(tmp_path / "top.spice", ".subckt top A B\nXR1 A B B rhigh w=1e-6 l=1e-6\n.ends\n")
     with pytest.raises(ConversionError, match="rhigh"):

@@ -2,14 +2,18 @@
 
 from rumgrid.cells import draw, npn
 
-LEG_RESISTOR = {"w": "0.5u", "l": "28.84u", "b": 9, "ps": "0.18u"}
-RESISTOR_WIDTH = 10 * 0.5 + 9 * 0.18
+SEGMENTS = 10
+SEGMENT_LENGTH = 29.25
+SEGMENT_WIDTH = 0.5
+SEGMENT = {"w": f"{SEGMENT_WIDTH}u", "l": f"{SEGMENT_LENGTH}u", "b": 0}
+SEGMENT_PITCH = 0.68
+RESISTOR_WIDTH = (SEGMENTS - 1) * SEGMENT_PITCH + SEGMENT_WIDTH
 RESISTOR_TOP = -4.46
-PAD_X = 0.25
-PAD = (0.02, 0.13, 0.48, 0.43)
+HEAD = (0.02, 0.13, 0.48, 0.43)
 DEVICES = 3
 STRAP_X = 2.9
 GROUND_STRAP_X = 1.6
+TAIL_GAP = 0.2
 
 
 def draw_leg(cell, x, y):
@@ -24,8 +28,10 @@ def draw_leg(cell, x, y):
         draw.box(cell, "Metal1", x - half, ring_bottom, x + half, ring_bottom + npn.RING_WIDTH)
         draw.box(cell, "Metal1", x - half, row_y + npn.BASE_BAR[1],
                  x + half, row_y + npn.BASE_BAR[3])
-        draw.box(cell, "Metal1", x - half, row_y + npn.COLLECTOR_BAR[1],
-                 x + half, row_y + npn.COLLECTOR_BAR[3])
+
+        # The collector rail is the cell's tail, so it stops short of the leg's edges
+        draw.box(cell, "Metal1", x - half + TAIL_GAP, row_y + npn.COLLECTOR_BAR[1],
+                 x + half - TAIL_GAP, row_y + npn.COLLECTOR_BAR[3])
 
     # join the rows: emitters in Metal2, bases, collectors and ground in Metal3
     draw.box(cell, "Metal2", x - 0.25, rows[0] + npn.EMITTER_M2[1],
@@ -42,35 +48,49 @@ def draw_leg(cell, x, y):
 
 
 def draw_resistor(cell, x, y):
-    """Hang the emitter resistor below the lowest npn and wire its heads."""
+    """Hang the emitter resistor below the lowest npn as a chain of straight segments.
+
+    The kit's LVS deck misreads the length of a bent rppd, so the resistor is
+    drawn as straight PCells joined head to head in Metal1. With an even count
+    both ends of the chain face the transistors.
+    """
     layout = cell.layout()
     ring_bottom = y + npn.RING_OUTER[1]
-
-    # resistor, mirrored so both heads face the transistors
-    resistor = draw.pcell(layout, "rppd", **LEG_RESISTOR)
+    segment = draw.pcell(layout, "rppd", **SEGMENT)
     left = x - RESISTOR_WIDTH / 2
     top = y + RESISTOR_TOP
-    draw.place(cell, resistor, left, top, mirror=True)
-    bridge_implants(cell, resistor, x, top)
-    emitter_x = left + PAD_X
-    ground_x = left + RESISTOR_WIDTH - PAD_X
-    pad_bottom, pad_top = top + PAD[1], top + PAD[3]
+
+    # segments, mirrored so that head 0 of each faces the transistors
+    for index in range(SEGMENTS):
+        draw.place(cell, segment, left + index * SEGMENT_PITCH, top, mirror=True)
+    bridge_implants(cell, segment, x, top)
+
+    # join alternate heads, lower pairs from the first segment, upper pairs from the second
+    upper = (top + HEAD[1], top + HEAD[3])
+    lower = (top - SEGMENT_LENGTH - HEAD[3], top - SEGMENT_LENGTH - HEAD[1])
+    for first in range(SEGMENTS - 1):
+        rows = lower if first % 2 == 0 else upper
+        start = left + first * SEGMENT_PITCH
+        draw.box(cell, "Metal1", start + HEAD[0], rows[0],
+                 start + SEGMENT_PITCH + HEAD[2], rows[1])
 
     # ground head up to the ring rail
-    draw.box(cell, "Metal1", ground_x - 0.23, pad_bottom, ground_x + 0.23, ring_bottom + 0.25)
+    emitter_x = left + SEGMENT_WIDTH / 2
+    ground_x = left + RESISTOR_WIDTH - SEGMENT_WIDTH / 2
+    draw.box(cell, "Metal1", ground_x - 0.23, upper[0], ground_x + 0.23, ring_bottom + 0.25)
 
     # emitter head over to the emitters in Metal2
-    draw.via(cell, emitter_x, (pad_bottom + pad_top) / 2, "Metal1", "Metal2")
+    draw.via(cell, emitter_x, sum(upper) / 2, "Metal1", "Metal2")
     jog = y - 2.0
-    draw.box(cell, "Metal2", emitter_x - 0.15, pad_bottom, emitter_x + 0.15, jog + 0.15)
+    draw.box(cell, "Metal2", emitter_x - 0.15, upper[0], emitter_x + 0.15, jog + 0.15)
     draw.box(cell, "Metal2", emitter_x - 0.15, jog - 0.15, x + 0.25, jog + 0.15)
     draw.box(cell, "Metal2", x - 0.25, jog - 0.15, x + 0.25, y + npn.EMITTER_M2[1] + 0.1)
 
 
 def bridge_implants(cell, resistor, x, top):
-    """Carry the resistor's implant and block layers to the cell edges.
+    """Carry the resistor's implant and block layers to the leg's side edges.
 
-    Neighbouring legs sit 0.48 um apart in poly, closer than the pSD, EXTBlock
+    Neighbouring segments and legs sit closer in poly than the pSD, EXTBlock
     and SalBlock spacing rules allow, so these layers are merged along the row.
     SalBlock stops at the body so that the heads keep their silicide.
     """
@@ -87,7 +107,8 @@ def bridge_implants(cell, resistor, x, top):
 def current_cell(cell):
     draw_leg(cell, 0.0, 0.0)
     half = npn.PITCH / 2
+    left = -half + TAIL_GAP
     draw.pin(cell, "Metal1", -half, npn.BASE_BAR[1], -half + 0.5, npn.BASE_BAR[3], "B")
-    draw.pin(cell, "Metal1", -half, npn.COLLECTOR_BAR[1], -half + 0.5, npn.COLLECTOR_BAR[3], "C")
+    draw.pin(cell, "Metal1", left, npn.COLLECTOR_BAR[1], left + 0.5, npn.COLLECTOR_BAR[3], "C")
     ring_bottom = npn.RING_OUTER[1]
     draw.pin(cell, "Metal1", -half, ring_bottom, -half + 0.5, ring_bottom + npn.RING_WIDTH, "AVSS")

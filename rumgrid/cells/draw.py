@@ -17,6 +17,7 @@ LAYERS = {
     "Metal3": (30, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "prBoundary": (189, 4),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

@@ -51,7 +51,7 @@ machines, so the Makefile exports `PDK=ihp-sg13g2`.
 
 | Make target | Output |
 |---|---|
-| `make layout` | `build/gds/{current_cell,switch_pair,unary_cell}.gds` |
+| `make layout` | `build/gds/{current_cell,switch_pair,unary_cell,unary_tile}.gds` |
 | `make check-repeat` | builds twice and compares the GDS byte for byte |
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell, against its schematic |
 | `make pytest` | the library's tests |
@@ -66,14 +66,15 @@ SPICE, written by hand, in `cells/`.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `current_cell` | C, B, AVSS | one leg: three npn13G2 in parallel over one rppd emitter resistor (w = 0.5 µm, 10 segments of 28.84 µm, about 0.8 V at tt) |
+| `current_cell` | C, B, AVSS | one leg: three npn13G2 in parallel over one rppd emitter resistor, a chain of ten straight segments (w = 0.5 µm, l = 29.25 µm), about 0.78 V at tt |
 | `switch_pair` | IOUTP, IOUTN, D, DB, COM, AVSS | two npn13G2 with common emitters; D high steers the current to IOUTP |
-| `unary_cell` | IOUTP, IOUTN, D, DB, VB0, VBCAS, AVSS | six legs on VB0, one cascode on VBCAS, one switch pair; 31.28 µA (16 LSB), 42.6 × 59.3 µm |
+| `unary_cell` | IOUTP, IOUTN, D, DB, VB0, VBCAS, AVSS | six legs on VB0, one cascode on VBCAS, one switch pair; 31.28 µA (16 LSB), 42.6 × 59.41 µm, abuts on all four sides |
+| `unary_tile` | IOUTP0 to IOUTP3, IOUTN0 to IOUTN3, D0 to D3, DB0 to DB3, VB0, VBCAS, AVSS | 2 × 2 unary cells, abutted, each with its own tail |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
 sigma whatever its size, and one device a leg left the cell's spread above
 the 0.15 % budget at 125 C.
-The benches of the unary cell and their results are described in *Unary
-cell benches*, and the review findings and what covers them in *Design
-review*, both under `doc/`.
+The layouts are described in *Cell layouts*, the benches of the unary cell
+and their results in *Unary cell benches*, and the review findings and what
+covers them in *Design review*, all under `doc/`.
