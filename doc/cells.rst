@@ -62,8 +62,10 @@ by hand. The extracted ``unary`` bench at tt gives VB0 = 1.460525 V with the
 chain against 1.460425 V with the bent resistor, 0.100 mV higher, and an
 emitter voltage of 0.78057 V across the chain.
 
-The resistances are from an ngspice operating point of one bent rppd, one
-segment and a chain of ten, 1 V across each, at tt (``res_typ``, 27 C). The
+The ngspice resistances come from an operating point of one bent rppd, one
+segment and a chain of ten, 1 V across each, at tt (``res_typ``, 27 C), in
+``tests/cases/rppd/deck.sp``. ``tests/test_rppd_chain.py`` runs that deck and
+holds the kit's model to the hand figures within 0.01 %. The
 VB0 figures are from ``signoff sim signoff/dac10_msb.toml unary --corner tt``
 on the extracted netlists, run on this layout and on the bent layout of the
 previous release.

@@ -60,7 +60,7 @@ def draw_resistor(cell, x, y):
     left = x - RESISTOR_WIDTH / 2
     top = y + RESISTOR_TOP
 
-    # segments, mirrored so that head 0 of each faces the transistors
+    # place the segments, mirrored so that each first head faces the transistors
     for index in range(SEGMENTS):
         draw.place(cell, segment, left + index * SEGMENT_PITCH, top, mirror=True)
     bridge_implants(cell, segment, x, top)
