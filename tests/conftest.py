@@ -90,10 +90,10 @@ def ngspice():
 def spiceinit():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        pytest.fail(f"PDK_ROOT is not set; the hbt deck needs the {KIT} models", pytrace=False)
+        pytest.fail(f"PDK_ROOT is not set; the kit decks need the {KIT} models", pytrace=False)
     path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
-        pytest.fail(f"no {path}; the hbt deck needs the {KIT} models", pytrace=False)
+        pytest.fail(f"no {path}; the kit decks need the {KIT} models", pytrace=False)
     return path
 
 
@@ -106,9 +106,16 @@ def rc_run(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def hbt_run(tmp_path_factory, spiceinit):
-    folder = tmp_path_factory.mktemp("hbt")
+def kit_run(tmp_path_factory, spiceinit):
+    def run(case, outputs):
+        folder = tmp_path_factory.mktemp(case)
 
-    # Copy the kit's .spiceinit and name the kit, as the shell's PDK may be another
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    return run_ngspice(CASES / "hbt" / "deck.sp", folder, HBT_OUTPUTS, {"PDK": KIT})
+        # Copy the kit's .spiceinit and name the kit, as the shell's PDK may be another
+        shutil.copy(spiceinit, folder / ".spiceinit")
+        return run_ngspice(CASES / case / "deck.sp", folder, outputs, {"PDK": KIT})
+    return run
+
+
+@pytest.fixture(scope="session")
+def hbt_run(kit_run):
+    return kit_run("hbt", HBT_OUTPUTS)

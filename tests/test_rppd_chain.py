@@ -1,11 +1,8 @@
 """Leg resistor against the kit's rppd model"""
 
-import shutil
-
 import pytest
 
 from rumgrid.measure.rawfile import read_raw
-from tests.conftest import CASES, KIT, run_ngspice
 
 RSH = 260.0
 RZ = 35e-6 / 0.5e-6
@@ -33,11 +30,8 @@ def segment_by_hand():
 
 
 @pytest.fixture(scope="module")
-def resistances(tmp_path_factory, spiceinit):
-    folder = tmp_path_factory.mktemp("rppd")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    run_ngspice(CASES / "rppd" / "deck.sp", folder, ["op.raw"], {"PDK": KIT})
-    (op,) = read_raw(folder / "op.raw")
+def resistances(kit_run):
+    (op,) = read_raw(kit_run("rppd", ["op.raw"]) / "op.raw")
     return {name: 1.0 / float(op.vectors[f"i(v{name})"][0]) for name in ("bent", "seg", "chain")}
 
 

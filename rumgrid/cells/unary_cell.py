@@ -57,12 +57,15 @@ def unary_cell(cell):
              SWITCH_X - HALF_WIDTH + 0.1, UPPER + COMMON_HALF)
 
     # ground strap of the first leg up to the upper ring rail
-    strap_x = AVSS_X
-    draw.via(cell, strap_x, npn.ring_y(UPPER), "Metal1", "Metal3")
-    draw.box(cell, "Metal3", strap_x - 0.145, npn.ring_y(UPPER - npn.ROW_HEIGHT),
-             strap_x + 0.145, npn.ring_y(UPPER))
+    draw.via(cell, AVSS_X, npn.ring_y(UPPER), "Metal1", "Metal3")
+    draw.box(cell, "Metal3", AVSS_X - 0.145, npn.ring_y(UPPER - npn.ROW_HEIGHT),
+             AVSS_X + 0.145, npn.ring_y(UPPER))
 
-    draw_bias_rails(cell)
+    # abutment box, with the resistor's implants IMPLANT_SPACE above its bottom edge
+    extent = cell.dbbox()
+    bottom = extent.bottom - IMPLANT_SPACE
+    draw_bias_rails(cell, bottom, extent.top)
+    draw.box(cell, "prBoundary", 0.0, bottom, WIDTH, extent.top)
 
     # ports
     edge = 0.5
@@ -73,20 +76,15 @@ def unary_cell(cell):
     label_switches(cell, SWITCH_X, UPPER)
 
 
-def draw_bias_rails(cell):
+def draw_bias_rails(cell, bottom, top):
     """Bring VB0, VBCAS and AVSS to all four edges, so that abutting cells share them.
 
     VB0 and AVSS already cross the cell on the legs' rails. VBCAS gets a Metal3
     rail across the top of the cell, clear of the switch inputs so that their
     edges do not couple into it, and all three get a Metal4 strap from the
-    bottom edge to the top edge. The outline keeps the resistor's implants
-    IMPLANT_SPACE from the bottom edge, since the cell below has the npn pSD
-    at its top edge.
+    bottom edge to the top edge. The cell below has the npn pSD at its top
+    edge, which is why the bottom edge sits IMPLANT_SPACE below the resistor.
     """
-    extent = cell.dbbox()
-    bottom = extent.bottom - IMPLANT_SPACE
-    top = extent.top
-
     # VBCAS up and down in Metal4 and across the top in Metal3
     draw.via(cell, VBCAS_X, npn.base_y(UPPER), "Metal1", "Metal4")
     draw.box(cell, "Metal3", 0.0, VBCAS_RAIL[0], WIDTH, VBCAS_RAIL[1])
@@ -100,8 +98,6 @@ def draw_bias_rails(cell):
         draw.via(cell, AVSS_X, npn.ring_y(row * npn.ROW_HEIGHT), "Metal3", "Metal4")
     for strap_x in (VB0_X, AVSS_X):
         draw.box(cell, "Metal4", strap_x - STRAP_HALF, bottom, strap_x + STRAP_HALF, top)
-
-    draw.box(cell, "prBoundary", 0.0, bottom, WIDTH, top)
 
 
 def outline(cell):
