@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/dac10_msb.toml
 GDS_DIR := build/gds
-CELLS := current_cell switch_pair unary_cell unary_tile
+CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2

@@ -10,6 +10,9 @@ array placer can tile it without channels. Every layout comes from
 ======================  ==========================================  ==============
 Cell                    Contents                                    Size (um)
 ======================  ==========================================  ==============
+``bank_tile``           binary bank among eight unary cells         127.8 x 178.23
+``bias``                replica legs, followers, mirror, MIM        54.42 x 59.1
+``binary_bank``         four binary LSB cells and a dummy leg       42.6 x 59.41
 ``current_cell``        one leg: three npn13G2 over one rppd chain  7.1 x 52.1
 ``switch_pair``         two npn13G2 with common emitters            16.0 x 7.11
 ``unary_cell``          six legs, cascode, switch pair              42.6 x 59.41
@@ -116,3 +119,128 @@ rows from the bottom left, and labels each cell's IOUTP, IOUTN, D and DB with
 its number (IOUTP0 and so on) and the shared nets once. It is clean in
 signoff's drc and lvs (four separate tails) and matches on the kit's KLayout
 LVS deck (``make lvs-klayout``).
+
+Binary bank
+-----------
+
+The binary bank holds the four LSB cells of ``dac10_msb`` (1, 2, 4 and
+8 LSB) and fills one slot of the unary array. Its prBoundary is taken from a
+built ``unary_cell``, so it is 42.6 x 59.41 um, and it abuts unary cells on
+all four sides as they abut each other. The ports are:
+
+===========  =========================================================
+Port         Description
+===========  =========================================================
+IOUTP        output, carries bit k's current while Bk is high
+IOUTN        output, carries bit k's current while BBk is high
+B0 to B3     switch bases, IOUTP side
+BB0 to BB3   switch bases, IOUTN side
+VB0          leg bases, shared by every cell
+VBCAS        cascode bases, shared by every cell
+AVSS         ground and substrate
+===========  =========================================================
+
+The first 7.1 um of the slot hold a dummy leg, a ``current_cell`` placed
+where a unary cell has its first leg, with its collector tied to its base
+on VB0. The left edge is therefore a unary cell's left edge, with the same
+rails and resistor implants. The Metal4 straps for VB0, VBCAS and AVSS run
+from the bottom edge to the top edge, and VBCAS crosses the top in Metal3,
+as in a unary cell.
+
+To the right of the dummy, five columns at a 6.7 um pitch hold six rows of
+npn13G2 at the 7 um row height. At this pitch the pSD rings of neighbouring
+devices meet, and the outer columns keep 1.0 um from the leg resistors'
+implants beside them (the dummy's on the left, the neighbour's on the
+right). At the unary cell's 7.1 um pitch the five columns would fill the
+space exactly, leaving the outer devices' pSD 0.2 um from those implants,
+which breaks pSD.b.
+
+=============  ==========================================================
+Row y (um)     Devices
+=============  ==========================================================
+21, 14         four ``switch_pair`` instances, two per row, 1.0 um apart
+7              the four cascodes, each over the strap of its bit's tail
+0, -7, -14     the 15 leg devices, of bits 2 2 3 3 3, 1 2 3 3 3 and
+               1 2 0 3 3 from the left
+=============  ==========================================================
+
+The top row lies at the unary cell's switch row, so the cell above sees the
+edge it sees over a unary cell. Each device row has its own Metal1 rails. A
+leg row's collector rail is split where the bit changes, and a Metal3 strap
+joins a bit's collectors (Tk) across the rows and up to its cascode's
+emitter. Each cascode's collector rises in Metal3 to the common emitters of
+its pair, and IOUTP and IOUTN join the pairs in Metal3 and Metal2. The leg
+emitters are joined in Metal2 down the columns and across under the top leg
+row. Metal4 carries only the bias straps, and Metal5 and above are left to
+the router.
+
+The 16 rppd segments (w = 0.5 um, l = 33.8 um, b = 0) lie along x below the
+legs at the 0.68 um pitch, turned a quarter, with their bodies 0.85 um from
+the dummy and from the right edge. From the top they are the shared segment
+(Z to AVSS), bit 3 (one), bit 2 (two), bit 1 (four) and bit 0 (eight),
+joined head to head as in a leg. Each chain end is carried in Metal1 along
+its own segment to a Metal2 lane. Each Ek comes straight down from its
+column, Z is collected on a lane at the left, and AVSS goes up to the lowest
+ring rail.
+
+The edges abut as follows:
+
+* Only AVSS (the ring rails), VB0 (the base rails of the dummy and of the
+  top leg row) and VBCAS (the Metal3 rail, and a stub of the top row's base
+  rail at the left) reach the side edges. Every other rail stops at least
+  0.2 um short, like the unary cell's tail rails.
+* The pSD and EXTBlock of the segments span the slot from side to side and
+  merge with the dummy's and the right neighbour's leg resistors. SalBlock
+  stops at the bodies.
+* The implants stop 0.31 um above the bottom edge, as in a unary cell, and
+  the npn pSD of the top row reaches the top edge.
+
+``bank_tile`` places the bank in the middle of a 3 x 3 block of slots with
+eight unary cells around it, numbered 0 to 7 along the rows from the bottom
+left. The bank's IOUTP and IOUTN are labelled IOUTP8 and IOUTN8. The bank
+and the tile are clean in signoff's drc and lvs (56 and 704 devices), the
+bank also in pex, and the bank matches on the kit's KLayout LVS deck.
+
+Bias cell
+---------
+
+The bias cell sets VB0 and VBCAS for the array from IREF. It sits outside
+the array's guard ring, so it abuts nothing, and its prBoundary is its drawn
+extent, 54.42 x 59.1 um (3,216 um2).
+
+Six legs lie in a row exactly as in the unary cell, tail rails (TR) joined,
+so that the replica sees the layout of a unary cell's legs. The device row
+above them, at the unary cell's row height, holds the replica cascode QRC at
+the unary cascode's place, then QF0, QFB and the diode QD at the 7.1 um
+pitch, on one ring rail. The rppd chains continue the legs' resistor row to
+the right at the same 0.68 um pitch, 17 segments of the leg's kind in two
+runs, P to VB0 to G (2 + 7) and AVDD to N to XD (3 + 5). Their inner nets
+are taken from the head joins. N (a lower join) and G (the last segment's
+lower head) come up over the segments in Metal3. ``bias_mirror`` stands
+above the chains at the right of the device row, its tap strip on the row's
+ring rail. AVDD, N and XD run along the device row in Metal4.
+
+QF0 drives VB0 through XRISO, a straight rppd (w = 0.5 um, l = 2 um) that
+keeps the follower stable into the array's bases. It stands right of QD,
+where the row has room before the mirror. Its lower head is tied to the QD
+emitter (VB0), and its upper head runs back to the QF0 emitter (VF) in Metal2.
+
+The MIM (w = l = 36.5 um) lies over the legs, from the upper part of their
+resistors to the middle of the device row. Nothing below it is wired above
+Metal4, so it takes no area of its own. Its Metal5 bottom plate is AVSS and
+is reached by a via stack on the first leg's ground strap. The TopMetal1 top
+plate is IREF and has a tab up to a TopVia1 on a Metal5 island, 0.34 um
+above the bottom plate, over the Metal1 IREF wire between QRC and QF0.
+
+=========  =============================================================
+Port       Layer and place
+=========  =============================================================
+IREF       TopMetal1 tab of the top plate, above QRC and QF0
+VB0        Metal1, leg base rail at the left edge
+VBCAS      Metal4, right edge
+AVDD       Metal4, right edge
+AVSS       Metal1, leg ring rail at the left edge
+=========  =============================================================
+
+The cell is clean in signoff's drc, lvs (106 devices) and pex, and matches
+on the kit's KLayout LVS deck.

@@ -36,8 +36,12 @@ stay on the pending list (``signoff/pending``).
      - Every bias device is budgeted at five corners, with dropped or
        cascoded collectors and a resistor or npn13G2 above every LV NMOS
        sink.
-     - Not built yet: the bias block and the block's ``vce`` and
-       ``lv_stress`` rows (pending).
+     - Bias block: rows ``bias_vce`` (every npn13G2 of the bias block and
+       the binary bank) and ``bias_lv_stress`` (every sg13_lv_nmos), DC
+       with every switch on either side, five corners, extracted, from the
+       ``bias`` bench; the voltage budget is in *Bias block and binary bank*.
+       Block: the ``vce`` and ``lv_stress`` rows are not built yet
+       (pending).
    * - F3
      - A router that swaps two switch inputs, or reads the placement upside
        down, passes LVS, INL and the rebuild check.
@@ -97,8 +101,11 @@ stay on the pending list (``signoff/pending``).
      - medium
      - IREF is 31.281 µA, one cell's current, so the replica is one cell
        whatever the leg count.
-     - Cell: row ``unary_iout`` (replica of six legs, ratio 1). Block: the
-       ``ifs`` row and the bias block are not built yet (pending).
+     - Cell: row ``unary_iout`` (replica of six legs, ratio 1). Bias block:
+       row ``bias_cell_current`` (a unary cell on the drawn bias block,
+       within 5 % of IREF, five corners, extracted) and the hand calculation
+       of VB0, the replica ratio and the base-current error in *Bias block
+       and binary bank*. Block: the ``ifs`` row is not built yet (pending).
    * - F10
      - The paper comparison would print our figures a factor of 4 (6-bit) or
        2 (8-bit symmetric) from the paper's, and a 21-point sweep gives 1.47
@@ -136,9 +143,11 @@ stay on the pending list (``signoff/pending``).
      - VB0 and VBCAS each get about 10 pF of MIM decoupling, budgeted in the
        floorplan. The cell's VBCAS rail runs above the switch pair, away from
        the D and DB rails.
-     - Not built yet: the bias block and the full-scale settling bench with
-       63 cells (pending). The cell's ``unary_settle`` row holds VBCAS from an
-       ideal source and cannot see this.
+     - The bias block is drawn. VB0 is driven through about 2.2 kohm (QF0
+       and RISO) and VBCAS through about 0.8 kohm (QFB) at tt. Not built
+       yet: the decoupling and the full-scale settling bench with 63 cells
+       (pending). The cell's ``unary_settle`` row holds VBCAS from an ideal
+       source and cannot see this.
    * - F14
      - The block's extraction is capacitance-only by default, so trunk and
        rail IR drop never reach the INL figure, and a cell moves about 0.12 %

@@ -117,7 +117,25 @@ def rppd_line(name, nodes, params, line):
             f"w={values['w']} l={values['l']}{spacing} b={values['b']} m={values['m']}")
 
 
-KIT_DEVICES = {"npn13g2": npn13g2_line, "rppd": rppd_line}
+def sg13_lv_nmos_line(name, nodes, params, line):
+    # Form of the kit's xschem symbol sg13g2_pr/sg13_lv_nmos.sym (lvs_format)
+    if len(nodes) != 4:
+        raise ConversionError(f"sg13_lv_nmos needs 4 nodes (D G S B): {line}")
+    values = take_params(params, ["w", "l"], {"ng": "1", "m": "1"}, line)
+    return (f"M{name} {' '.join(nodes)} sg13_lv_nmos w={values['w']} l={values['l']} "
+            f"ng={values['ng']} m={values['m']}")
+
+
+def cap_cmim_line(name, nodes, params, line):
+    # Form of the kit's xschem symbol sg13g2_pr/cap_cmim.sym (lvs_format), top plate first
+    if len(nodes) != 2:
+        raise ConversionError(f"cap_cmim needs 2 nodes (top plate, bottom plate): {line}")
+    values = take_params(params, ["w", "l"], {"m": "1"}, line)
+    return f"C{name} {' '.join(nodes)} cap_cmim w={values['w']} l={values['l']} m={values['m']}"
+
+
+KIT_DEVICES = {"npn13g2": npn13g2_line, "rppd": rppd_line, "sg13_lv_nmos": sg13_lv_nmos_line,
+               "cap_cmim": cap_cmim_line}
 
 
 def convert_line(line, subcircuits):
@@ -141,8 +159,20 @@ def convert_schematic(top, target_dir):
     subcircuits = set().union(*(subcircuit_names(text) for text in lines.values()))
     target_dir = Path(target_dir)
     target_dir.mkdir(parents=True, exist_ok=True)
+    # The deck refuses a subcircuit read twice, so a file included a second
+    # time (unary_cell and binary_bank both include current_cell) is read once.
+    seen = {files[0].resolve()}
     for path in files:
-        converted = [convert_line(line, subcircuits) for line in lines[path]]
+        converted = []
+        for line in lines[path]:
+            target = include_target(line)
+            if target is not None:
+                resolved = (path.parent / target).resolve()
+                if resolved in seen:
+                    converted.append("* " + line)
+                    continue
+                seen.add(resolved)
+            converted.append(convert_line(line, subcircuits))
         header = f"* written by scripts/lvs_klayout.py from {path}; do not edit"
         (target_dir / path.name).write_text("\n".join([header] + converted) + "\n")
     return target_dir / Path(top).name

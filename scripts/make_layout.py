@@ -1,28 +1,41 @@
 # Build every cell's GDS
-# Run as: klayout -zz -r scripts/make_layout.py -rd out=build/gds
+# Run as: klayout -zz -r scripts/make_layout.py -rd out=build/gds [-rd only=cell,cell]
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
 from rumgrid.cells import draw
+from rumgrid.cells.bank_tile import bank_tile
+from rumgrid.cells.bias import bias
+from rumgrid.cells.bias_mirror import bias_mirror
+from rumgrid.cells.binary_bank import binary_bank
 from rumgrid.cells.current_cell import current_cell
 from rumgrid.cells.switch_pair import switch_pair
 from rumgrid.cells.unary_cell import unary_cell
 from rumgrid.cells.unary_tile import unary_tile
 
 GENERATORS = {
+    "bias_mirror": bias_mirror,
     "current_cell": current_cell,
     "switch_pair": switch_pair,
     "unary_cell": unary_cell,
     "unary_tile": unary_tile,
+    "bias": bias,
+    "binary_bank": binary_bank,
+    "bank_tile": bank_tile,
 }
 
 out = globals().get("out", "build/gds")
+only = globals().get("only", "")
 os.makedirs(out, exist_ok=True)
+# Build every cell in order and write the chosen ones. The kit's PCell cache
+# sets the order of layer records, so a cell built alone differs in bytes.
 for name, generator in GENERATORS.items():
     layout = draw.new_layout()
     cell = generator(layout)
+    if only and name not in only.split(","):
+        continue
     path = os.path.join(out, f"{name}.gds")
     draw.write_gds(layout, cell, path)
     print(f"wrote {path}")

@@ -111,6 +111,25 @@ def test_conversion_to_kit_forms(tmp_path):
     assert "X1 C B AVSS leg" in converted.read_text().splitlines()
 
 
+def test_conversion_reads_a_shared_include_once(tmp_path):
+    write(tmp_path / "leg.spice", ".subckt leg C B AVSS\nXQ1 C B AVSS AVSS npn13G2 Nx=1\n"
+          ".ends leg\n")
+    for name in ("left", "right"):
+        write(tmp_path / f"{name}.spice", f".include leg.spice\n.subckt {name} C B AVSS\n"
+              f"X1 C B AVSS leg\n.ends {name}\n")
+    top = write(tmp_path / "top.spice", ".include left.spice\n.include right.spice\n"
+                ".subckt top C B AVSS\nXL C B AVSS left\nXR C B AVSS right\n.ends top\n")
+    out = tmp_path / "out"
+    convert_schematic(top, out)
+    includes = [line for name in ("top", "left", "right")
+                for line in (out / f"{name}.spice").read_text().splitlines()
+                if line.startswith(".include leg.spice")]
+    commented = [name for name in ("left", "right")
+                 if "* .include leg.spice" in (out / f"{name}.spice").read_text().splitlines()]
+    assert len(includes) == 1
+    assert len(commented) == 1
+
+
 def test_conversion_keeps_every_rppd_parameter(tmp_path):
     top = write(tmp_path / "top.spice", ".subckt top A B S\n"
                 "XR1 A N S rppd w=0.5e-6 l=28.84e-6 b=9 ps=0.18e-6\n"
@@ -124,6 +143,50 @@ def test_conversion_refuses_unknown_rppd_parameter(tmp_path):
     top = write(tmp_path / "top.spice", ".subckt top A B S\n"
                 "XR1 A B S rppd w=0.5e-6 l=2e-6 trise=5\n.ends top\n")
     with pytest.raises(ConversionError, match="trise"):
+        convert_schematic(top, tmp_path / "out")
+
+
+def test_conversion_of_nmos(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top G P AVSS\n"
+                "XMR G G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1\n"
+                "XMD1 AVSS AVSS AVSS AVSS sg13_lv_nmos w=2u l=2u\n.ends top\n")
+    lines = convert_schematic(top, tmp_path / "out").read_text().splitlines()
+    assert "MMR G G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 m=1" in lines
+    assert "MMD1 AVSS AVSS AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 m=1" in lines
+
+
+def test_conversion_refuses_nmos_without_bulk(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top G P AVSS\n"
+                "XM0A P G AVSS sg13_lv_nmos w=2u l=2u ng=1\n.ends top\n")
+    with pytest.raises(ConversionError, match="4 nodes"):
+        convert_schematic(top, tmp_path / "out")
+
+
+def test_conversion_refuses_unknown_nmos_parameter(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top G P AVSS\n"
+                "XM0A P G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 nf=2\n.ends top\n")
+    with pytest.raises(ConversionError, match="nf"):
+        convert_schematic(top, tmp_path / "out")
+
+
+def test_conversion_of_mim(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top IREF AVSS\n"
+                "XCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6\n.ends top\n")
+    lines = convert_schematic(top, tmp_path / "out").read_text().splitlines()
+    assert "CCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6 m=1" in lines
+
+
+def test_conversion_refuses_mim_with_one_node(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top IREF AVSS\n"
+                "XCC IREF cap_cmim w=36.5e-6 l=36.5e-6\n.ends top\n")
+    with pytest.raises(ConversionError, match="2 nodes"):
+        convert_schematic(top, tmp_path / "out")
+
+
+def test_conversion_refuses_unknown_mim_parameter(tmp_path):
+    top = write(tmp_path / "top.spice", ".subckt top IREF AVSS\n"
+                "XCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6 wfeed=3e-6\n.ends top\n")
+    with pytest.raises(ConversionError, match="wfeed"):
         convert_schematic(top, tmp_path / "out")
 
 

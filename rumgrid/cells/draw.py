@@ -6,6 +6,7 @@ import klayout.db as db
 
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "pSD": (14, 0),
     "SalBlock": (28, 0),
@@ -17,12 +18,16 @@ LAYERS = {
     "Metal3": (30, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
     "prBoundary": (189, 4),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-CUTS = ["Via1", "Via2", "Via3"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 CUT = 0.19
 CUT_ENCLOSURE = 0.05

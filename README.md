@@ -51,7 +51,7 @@ machines, so the Makefile exports `PDK=ihp-sg13g2`.
 
 | Make target | Output |
 |---|---|
-| `make layout` | `build/gds/{current_cell,switch_pair,unary_cell,unary_tile}.gds` |
+| `make layout` | `build/gds/CELL.gds` for every cell below |
 | `make check-repeat` | builds twice and compares the GDS byte for byte |
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell, against its schematic |
 | `make pytest` | the library's tests |
@@ -70,11 +70,16 @@ SPICE, written by hand, in `cells/`.
 | `switch_pair` | IOUTP, IOUTN, D, DB, COM, AVSS | two npn13G2 with common emitters; D high steers the current to IOUTP |
 | `unary_cell` | IOUTP, IOUTN, D, DB, VB0, VBCAS, AVSS | six legs on VB0, one cascode on VBCAS, one switch pair; 31.28 µA (16 LSB), 42.6 × 59.41 µm, abuts on all four sides |
 | `unary_tile` | IOUTP0 to IOUTP3, IOUTN0 to IOUTN3, D0 to D3, DB0 to DB3, VB0, VBCAS, AVSS | 2 × 2 unary cells, abutted, each with its own tail |
+| `binary_bank` | IOUTP, IOUTN, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | 1, 2, 4 and 8 LSB cells, each with its cascode and switch pair, on one shared emitter resistor, and a dummy leg; one slot of the unary grid |
+| `bank_tile` | the eight unary cells' ports with suffixes 0 to 7, the bank's with suffix 8, VB0, VBCAS, AVSS | 3 × 3 slots with the bank in the centre, abutted |
+| `bias_mirror` | G, P, AVSS | sg13_lv_nmos mirror 1:2, interdigitated with a dummy at each end |
+| `bias` | IREF, VB0, VBCAS, AVDD, AVSS | replica of one unary cell's legs, VB0 and VBCAS followers, LV NMOS pull-down and a MIM loop capacitor |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
 sigma whatever its size, and one device a leg left the cell's spread above
 the 0.15 % budget at 125 C.
 The layouts are described in *Cell layouts*, the benches of the unary cell
-and their results in *Unary cell benches*, and the review findings and what
+and their results in *Unary cell benches*, the bias block and the binary
+bank, their hand calculation and results in *Bias block and binary bank*, and the review findings and what
 covers them in *Design review*, all under `doc/`.
