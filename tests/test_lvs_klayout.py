@@ -155,17 +155,16 @@ def test_conversion_of_nmos(tmp_path):
     assert "MMD1 AVSS AVSS AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 m=1" in lines
 
 
-def test_conversion_refuses_nmos_without_bulk(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top G P AVSS\n"
-                "XM0A P G AVSS sg13_lv_nmos w=2u l=2u ng=1\n.ends top\n")
-    with pytest.raises(ConversionError, match="4 nodes"):
-        convert_schematic(top, tmp_path / "out")
-
-
-def test_conversion_refuses_unknown_nmos_parameter(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top G P AVSS\n"
-                "XM0A P G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 nf=2\n.ends top\n")
-    with pytest.raises(ConversionError, match="nf"):
+@pytest.mark.parametrize("device, match", [
+    ("XM0A P G AVSS sg13_lv_nmos w=2u l=2u ng=1", "4 nodes"),
+    ("XM0A P G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 nf=2", "nf"),
+    ("XCC IREF cap_cmim w=36.5e-6 l=36.5e-6", "2 nodes"),
+    ("XCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6 wfeed=3e-6", "wfeed"),
+], ids=["nmos without bulk", "unknown nmos parameter", "mim with one node",
+        "unknown mim parameter"])
+def test_conversion_refuses_bad_device_line(tmp_path, device, match):
+    top = write(tmp_path / "top.spice", f".subckt top IREF G P AVSS\n{device}\n.ends top\n")
+    with pytest.raises(ConversionError, match=match):
         convert_schematic(top, tmp_path / "out")
 
 
@@ -174,20 +173,6 @@ def test_conversion_of_mim(tmp_path):
                 "XCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6\n.ends top\n")
     lines = convert_schematic(top, tmp_path / "out").read_text().splitlines()
     assert "CCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6 m=1" in lines
-
-
-def test_conversion_refuses_mim_with_one_node(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top IREF AVSS\n"
-                "XCC IREF cap_cmim w=36.5e-6 l=36.5e-6\n.ends top\n")
-    with pytest.raises(ConversionError, match="2 nodes"):
-        convert_schematic(top, tmp_path / "out")
-
-
-def test_conversion_refuses_unknown_mim_parameter(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top IREF AVSS\n"
-                "XCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6 wfeed=3e-6\n.ends top\n")
-    with pytest.raises(ConversionError, match="wfeed"):
-        convert_schematic(top, tmp_path / "out")
 
 
 def test_conversion_refuses_unknown_device(tmp_path):

@@ -1,9 +1,10 @@
 """3 x 3 tile: the binary bank among eight unary cells"""
 
-from rumgrid.cells import draw, npn
+from rumgrid.cells import draw
 from rumgrid.cells.binary_bank import binary_bank, label_bank
 from rumgrid.cells.switch_pair import label_switches
 from rumgrid.cells.unary_cell import SWITCH_X, UPPER, outline, unary_cell
+from rumgrid.cells.unary_tile import label_shared_nets
 
 SIDE = 3
 BANK = "8"
@@ -30,14 +31,4 @@ def bank_tile(cell):
             label_switches(cell, x + SWITCH_X, y + UPPER, str(number))
             number += 1
 
-    # shared nets, labelled once on the first cell
-    edge = 0.5
-    x = -box.left
-    y = -box.bottom
-    bars = {
-        "VB0": (y + npn.BASE_BAR[1], y + npn.BASE_BAR[3]),
-        "VBCAS": (y + UPPER + npn.BASE_BAR[1], y + UPPER + npn.BASE_BAR[3]),
-        "AVSS": (y + npn.RING_OUTER[1], y + npn.RING_OUTER[1] + npn.RING_WIDTH),
-    }
-    for net, (bottom, top) in bars.items():
-        draw.pin(cell, "Metal1", x, bottom, x + edge, top, net)
+    label_shared_nets(cell, box)

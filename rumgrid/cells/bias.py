@@ -2,10 +2,10 @@
 
 from rumgrid.cells import draw, npn
 from rumgrid.cells.bias_mirror import GATE_BAR, MARGIN, P_Y, ROW_WIDTH, TAP, bias_mirror
-from rumgrid.cells.current_cell import (DEVICES, HEAD, RESISTOR_TOP, RESISTOR_WIDTH, SEGMENT,
+from rumgrid.cells.current_cell import (HEAD, RESISTOR_TOP, RESISTOR_WIDTH, SEGMENT,
                                         SEGMENT_LENGTH, SEGMENT_PITCH, SEGMENT_WIDTH, STRAP_X,
-                                        TAIL_GAP, current_cell)
-from rumgrid.cells.unary_cell import AVSS_X, CASCODE_X, LEGS, UPPER, WIDTH
+                                        current_cell)
+from rumgrid.cells.unary_cell import AVSS_X, CASCODE_X, UPPER, WIDTH, place_legs
 
 # device row, on the cascode's place and pitch in the unary cell
 QRC_X = CASCODE_X
@@ -85,15 +85,7 @@ def bias(cell):
 
 def draw_legs(cell):
     """Lay the six replica legs exactly as the unary cell does, with the cascode's links."""
-    leg = current_cell(cell.layout())
-
-    # place the legs, tail (TR) rails joined short of the row's ends
-    for index in range(LEGS):
-        draw.place(cell, leg, npn.PITCH / 2 + index * npn.PITCH, 0.0)
-    for row in range(DEVICES):
-        row_y = row * npn.ROW_HEIGHT
-        draw.box(cell, "Metal1", TAIL_GAP, row_y + npn.COLLECTOR_BAR[1],
-                 WIDTH - TAIL_GAP, row_y + npn.COLLECTOR_BAR[3])
+    place_legs(cell, current_cell(cell.layout()))
 
     # drop the cascode emitter onto the first leg's collector strap
     strap_x = npn.PITCH / 2 + STRAP_X

@@ -23,13 +23,7 @@ def unary_cell(cell):
     leg = current_cell(layout)
     pair = switch_pair(layout)
 
-    # legs in a row, rails abutting, tail rails joined short of the cell's edges
-    for index in range(LEGS):
-        draw.place(cell, leg, npn.PITCH / 2 + index * npn.PITCH, 0.0)
-    for row in range(DEVICES):
-        row_y = row * npn.ROW_HEIGHT
-        draw.box(cell, "Metal1", TAIL_GAP, row_y + npn.COLLECTOR_BAR[1],
-                 WIDTH - TAIL_GAP, row_y + npn.COLLECTOR_BAR[3])
+    place_legs(cell, leg)
 
     # cascode and switch pair above
     npn.npn13g2(cell, CASCODE_X, UPPER)
@@ -74,6 +68,16 @@ def unary_cell(cell):
     draw.pin(cell, "Metal1", 0.0, npn.RING_OUTER[1], edge,
              npn.RING_OUTER[1] + npn.RING_WIDTH, "AVSS")
     label_switches(cell, SWITCH_X, UPPER)
+
+
+def place_legs(cell, leg):
+    """Lay the legs in a row, rails abutting, tail rails joined short of the row's ends."""
+    for index in range(LEGS):
+        draw.place(cell, leg, npn.PITCH / 2 + index * npn.PITCH, 0.0)
+    for row in range(DEVICES):
+        row_y = row * npn.ROW_HEIGHT
+        draw.box(cell, "Metal1", TAIL_GAP, row_y + npn.COLLECTOR_BAR[1],
+                 WIDTH - TAIL_GAP, row_y + npn.COLLECTOR_BAR[3])
 
 
 def draw_bias_rails(cell, bottom, top):

@@ -21,7 +21,11 @@ def unary_tile(cell):
             draw.place(cell, child, x, y)
             label_switches(cell, x + SWITCH_X, y + UPPER, str(row * COLUMNS + column))
 
-    # shared nets, labelled once on the first cell
+    label_shared_nets(cell, box)
+
+
+def label_shared_nets(cell, box):
+    """Label VB0, VBCAS and AVSS once, on the bars of the cell at the bottom left."""
     edge = 0.5
     x = -box.left
     y = -box.bottom
