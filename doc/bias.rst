@@ -58,6 +58,13 @@ QD          diode, VCE = VBE
 MR, M0      RR and RP above them, VDS below about 0.93 V
 ==========  ==========================================================
 
+At ss_cold VBCAS is only 0.32 V above VB0. The cascodes' base-collector
+junctions are then forward by 0.13 V, against 0.51 V with VBCAS 0.7 V above
+VB0 as in the unary cell's own bench, and the legs' and QF0's by up to
+0.56 V. At -40 C, where VBE is about 0.83 V, such a junction passes a
+negligible current. At ff_hot VBCAS is 1.07 V above VB0, which puts the legs
+at about 1.0 V and the cascodes at about 0.9 V of VCE.
+
 The replica's legs see a VCE of about one VBE, and a unary cell's legs see
 VBCAS - VB0. With the legs' 0.78 V of degeneration the Early effect moves the
 current by under 0.01 % for that difference.
@@ -220,9 +227,9 @@ against the unary cell. It then turns on one bit at a time and prints
 ``share0`` to ``share3``, each bit's current over its share of the unary
 cell, and ``ratio_err_lsb``, the largest error of a bit in LSB. A last
 operating point with every switch on its DB side is written for the stress
-scan. The ``post`` runs ``rumgrid.measure.vce`` over the bias block and the
-bank with ``--lv`` and prints ``vce_max_v``, ``vbc_max_v`` and
-``lv_vmax_v``. The DC scan covers both switch states. The switching
+scan. The ``post`` runs ``rumgrid.measure.vce`` over the bias block, the
+bank and the unary cell with ``--lv`` and prints ``vce_max_v``,
+``vbc_max_v`` and ``lv_vmax_v``. The DC scan covers both switch states. The switching
 transients of the bank's cells are those of a unary cell, which the
 ``unary`` bench covers.
 
