@@ -236,6 +236,11 @@ transients of the bank's cells are those of a unary cell, which the
 ``.nodeset`` starts the solver near the solution, because at ss_hot the
 operating point otherwise needs minutes of gmin stepping.
 
+A run at one corner takes about 2 s of ngspice and the scan. In the
+clean-clone run of ``.ci/run`` on 2 cores (2026-12-21), signoff's spec step
+took 684 s with this bench's five corners and 40 samples at tt, against
+about 450 s without it.
+
 You run it at one corner with::
 
    signoff sim signoff/dac10_msb.toml bias --corner tt
