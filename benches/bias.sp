@@ -45,8 +45,11 @@ XQLS AVDD HI CL 0 npn13G2 Nx=62
 * Half an LSB is 1 uA on a 2 mA branch, so the default reltol is too loose.
 .options reltol=1e-5
 
-* Start near the solution; ss_hot otherwise needs minutes of gmin stepping.
+* Start near the solution, and hang 1 Tohm on every node: the rppd chains'
+* inner nodes otherwise leave the first matrix singular, and ss_hot then takes
+* minutes of gmin stepping. The shunts draw a few pA.
 .nodeset v(vb0)=1.45 v(vbcas)=2.1 v(iref)=2.2 v(xb.n)=2.85 v(xb.xd)=2.2
+.options rshunt=1e12
 
 .control
 * run on one thread; an OpenMP build of ngspice starts two by default

@@ -233,13 +233,13 @@ bank and the unary cell with ``--lv`` and prints ``vce_max_v``,
 transients of the bank's cells are those of a unary cell, which the
 ``unary`` bench covers.
 
-``.nodeset`` starts the solver near the solution, because at ss_hot the
-operating point otherwise needs minutes of gmin stepping.
+``.nodeset`` starts the solver near the solution, and ``rshunt`` hangs
+1 Tohm from every node to ground, because the inner nodes of the rppd
+chains leave the first matrix singular. With the ``.nodeset`` alone, the
+bench took 281 s at ss_hot on the extracted netlists, and with the shunts as
+well 57 s, both while a CI run shared the 2 cores. The shunts moved the
+bank's figures by under 0.0002 LSB.
 
-A run at one corner takes about 2 s of ngspice and the scan. In the
-clean-clone run of ``.ci/run`` on 2 cores (2026-12-21), signoff's spec step
-took 684 s with this bench's five corners and 40 samples at tt, against
-about 450 s without it.
 
 You run it at one corner with::
 
