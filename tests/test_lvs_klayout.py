@@ -130,61 +130,44 @@ def test_conversion_reads_a_shared_include_once(tmp_path):
     assert len(commented) == 1
 
 
-def test_conversion_keeps_every_rppd_parameter(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top A B S\n"
-                "XR1 A N S rppd w=0.5e-6 l=28.84e-6 b=9 ps=0.18e-6\n"
-                "XR2 N B S rppd w=0.5e-6 l=29.25e-6 b=0\n.ends top\n")
+@pytest.mark.parametrize("devices, expected", [
+    (["XR1 A N S rppd w=0.5e-6 l=28.84e-6 b=9 ps=0.18e-6",
+      "XR2 N B S rppd w=0.5e-6 l=29.25e-6 b=0"],
+     ["RR1 A N 0 $SUB=S $[rppd] w=0.5e-6 l=28.84e-6 ps=0.18e-6 b=9 m=1",
+      "RR2 N B 0 $SUB=S $[rppd] w=0.5e-6 l=29.25e-6 b=0 m=1"]),
+    (["XMR G G S S sg13_lv_nmos w=2u l=2u ng=1",
+      "XMD1 S S S S sg13_lv_nmos w=2u l=2u"],
+     ["MMR G G S S sg13_lv_nmos w=2u l=2u ng=1 m=1",
+      "MMD1 S S S S sg13_lv_nmos w=2u l=2u ng=1 m=1"]),
+    (["XCC A S cap_cmim w=36.5e-6 l=36.5e-6"],
+     ["CCC A S cap_cmim w=36.5e-6 l=36.5e-6 m=1"]),
+], ids=["rppd keeps every parameter", "nmos", "mim"])
+def test_conversion_of_device_lines(tmp_path, devices, expected):
+    body = "\n".join(devices)
+    top = write(tmp_path / "top.spice", f".subckt top A B G N P S\n{body}\n.ends top\n")
     lines = convert_schematic(top, tmp_path / "out").read_text().splitlines()
-    assert "RR1 A N 0 $SUB=S $[rppd] w=0.5e-6 l=28.84e-6 ps=0.18e-6 b=9 m=1" in lines
-    assert "RR2 N B 0 $SUB=S $[rppd] w=0.5e-6 l=29.25e-6 b=0 m=1" in lines
-
-
-def test_conversion_refuses_unknown_rppd_parameter(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top A B S\n"
-                "XR1 A B S rppd w=0.5e-6 l=2e-6 trise=5\n.ends top\n")
-    with pytest.raises(ConversionError, match="trise"):
-        convert_schematic(top, tmp_path / "out")
-
-
-def test_conversion_of_nmos(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top G P AVSS\n"
-                "XMR G G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1\n"
-                "XMD1 AVSS AVSS AVSS AVSS sg13_lv_nmos w=2u l=2u\n.ends top\n")
-    lines = convert_schematic(top, tmp_path / "out").read_text().splitlines()
-    assert "MMR G G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 m=1" in lines
-    assert "MMD1 AVSS AVSS AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 m=1" in lines
+    for line in expected:
+        assert line in lines
 
 
 @pytest.mark.parametrize("device, match", [
+    ("XR1 IREF G AVSS rppd w=0.5e-6 l=2e-6 trise=5", "trise"),
+    ("XQ1 IREF G P AVSS npn13G2 Nx=1 le=1e-6", "le"),
     ("XM0A P G AVSS sg13_lv_nmos w=2u l=2u ng=1", "4 nodes"),
     ("XM0A P G AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1 nf=2", "nf"),
     ("XCC IREF cap_cmim w=36.5e-6 l=36.5e-6", "2 nodes"),
     ("XCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6 wfeed=3e-6", "wfeed"),
-], ids=["nmos without bulk", "unknown nmos parameter", "mim with one node",
-        "unknown mim parameter"])
+], ids=["unknown rppd parameter", "unknown npn parameter", "nmos without bulk",
+        "unknown nmos parameter", "mim with one node", "unknown mim parameter"])
 def test_conversion_refuses_bad_device_line(tmp_path, device, match):
     top = write(tmp_path / "top.spice", f".subckt top IREF G P AVSS\n{device}\n.ends top\n")
     with pytest.raises(ConversionError, match=match):
         convert_schematic(top, tmp_path / "out")
 
 
-def test_conversion_of_mim(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top IREF AVSS\n"
-                "XCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6\n.ends top\n")
-    lines = convert_schematic(top, tmp_path / "out").read_text().splitlines()
-    assert "CCC IREF AVSS cap_cmim w=36.5e-6 l=36.5e-6 m=1" in lines
-
-
 def test_conversion_refuses_unknown_device(tmp_path):
     top = write(tmp_path / "top.spice", ".subckt top A B\nXR1 A B B rhigh w=1e-6 l=1e-6\n.ends\n")
     with pytest.raises(ConversionError, match="rhigh"):
-        convert_schematic(top, tmp_path / "out")
-
-
-def test_conversion_refuses_unknown_parameter(tmp_path):
-    top = write(tmp_path / "top.spice", ".subckt top C B E S\nXQ1 C B E S npn13G2 Nx=1 le=1e-6\n"
-                ".ends\n")
-    with pytest.raises(ConversionError, match="le"):
         convert_schematic(top, tmp_path / "out")
 
 
