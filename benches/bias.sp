@@ -90,6 +90,7 @@ alter vbb3s dc = $vhi
 op
 let share = i(vkp)/$lsb
 set share0 = $&share
+write op_bit0.raw all
 alter vb0s dc = $vlo
 alter vbb0s dc = $vhi
 alter vb1s dc = $vhi
@@ -97,6 +98,7 @@ alter vbb1s dc = $vlo
 op
 let share = i(vkp)/$lsb/2
 set share1 = $&share
+write op_bit1.raw all
 alter vb1s dc = $vlo
 alter vbb1s dc = $vhi
 alter vb2s dc = $vhi
@@ -104,6 +106,7 @@ alter vbb2s dc = $vlo
 op
 let share = i(vkp)/$lsb/4
 set share2 = $&share
+write op_bit2.raw all
 alter vb2s dc = $vlo
 alter vbb2s dc = $vhi
 alter vb3s dc = $vhi
@@ -111,6 +114,7 @@ alter vbb3s dc = $vlo
 op
 let share = i(vkp)/$lsb/8
 set share3 = $&share
+write op_bit3.raw all
 
 * error of each bit in LSB, and the largest
 let share0 = $share0
@@ -126,12 +130,5 @@ let ratio_err_lsb = vecmax(abs(errors))
 print share0 share1 share2 share3
 print err0_lsb err1_lsb err2_lsb err3_lsb ratio_err_lsb
 
-* swap every switch to its DB side for the stress scan
-alter vh dc = $vlo
-alter vl dc = $vhi
-alter vb3s dc = $vlo
-alter vbb3s dc = $vhi
-op
-write op_low.raw all
 .endc
 .end

@@ -127,8 +127,9 @@ is 1.9951 mA at tt, 0.24 % below 2 mA.
 Results
 ~~~~~~~
 
-Extracted cells, ``signoff run signoff/dac10_msb.toml`` (2026-12-21), every
-switch on its D side:
+Extracted cells, ``signoff run signoff/dac10_msb.toml`` (2026-12-21). The
+currents and voltages are with every switch on its D side, and VCE and the
+LV NMOS voltage are the largest over the bench's five states:
 
 ========  ==========  ========  ========  ===========  ==========  ==========
 Corner    Cell (uA)   VB0 (V)   VBCAS     IREF room    VCE max     LV max
@@ -136,16 +137,16 @@ Corner    Cell (uA)   VB0 (V)   VBCAS     IREF room    VCE max     LV max
 ========  ==========  ========  ========  ===========  ==========  ==========
 tt        31.205      1.4629    2.1245    1.049        1.176       0.849
 ss_hot    31.047      1.4320    1.9689    0.871        1.031       0.856
-ss_cold   31.199      1.6268    1.9435    0.493        1.169       0.934
+ss_cold   31.199      1.6268    1.9435    0.493        1.184       0.934
 ff_cold   31.260      1.4618    2.2783    1.288        1.322       0.826
 ff_hot    31.229      1.2527    2.3255    1.707        1.274       0.740
 ========  ==========  ========  ========  ===========  ==========  ==========
 
 The cell's current stays within 0.75 % of IREF (row ``bias_cell_current``,
-5 %). The largest VCE is QFB's at ff_cold (row ``bias_vce``, 1.5 V); at
-ss_cold it is a bank switch's. The largest LV NMOS voltage is M0's
-drain-source at ss_cold (row ``bias_lv_stress``, 1.32 V). IREF room is AVDD
-minus the pin's voltage (row ``bias_iref_headroom``, 0.3 V).
+5 %). The largest VCE is QFB's at four corners and at ss_cold the unary
+cell's off switch (row ``bias_vce``, 1.5 V). The largest LV NMOS voltage is
+M0's drain-source at ss_cold (row ``bias_lv_stress``, 1.32 V). IREF room is
+AVDD minus the pin's voltage (row ``bias_iref_headroom``, 0.3 V).
 
 The loop was checked for stability with a 1 % step of IREF on the
 schematics, the bias block driving 63 unary cells and the bank, whose dummy
@@ -176,7 +177,7 @@ the corners.
 
 Each bit's own drop is only 0.27 V, so a device's 2.6 mV of VBE spread
 weighs more than in a unary cell. For bit 3 that is about 0.3 % of 8 LSB
-(0.03 LSB); the ``bank_sigma_*`` rows print it.
+(0.03 LSB), and the ``bank_sigma_*`` rows print it.
 
 The dummy leg is a ``current_cell`` with collector and base on VB0. It
 draws one leg's current from VB0 into AVSS and gives the bank's first column
@@ -187,7 +188,7 @@ Bank results
 
 Extracted cells, ``signoff run signoff/dac10_msb.toml`` (2026-12-21). The
 error of a bit is its current over its share of the unary cell (one
-sixteenth per LSB), minus one, in LSB; the carry is the bank with every bit
+sixteenth per LSB), minus one, in LSB. The carry is the bank with every bit
 on plus one LSB against the unary cell.
 
 ========  ==================  ==================
@@ -195,10 +196,10 @@ Corner    Largest bit error   Carry step error
           (LSB)               (LSB)
 ========  ==================  ==================
 tt        0.0042              0.0072
-ss_hot    0.0073              0.0085
+ss_hot    0.0072              0.0084
 ss_cold   0.0131              0.0237
-ff_cold   0.0107              0.0198
-ff_hot    0.0173              0.0184
+ff_cold   0.0107              0.0199
+ff_hot    0.0171              0.0184
 ========  ==================  ==================
 
 Both rows hold at every corner (``bank_ratio``, 0.05 LSB, and
@@ -225,20 +226,23 @@ prints ``iout_ua``, ``vb0_v``, ``vbcas_v``, ``iref_headroom_v`` (AVDD minus
 the IREF pin) and ``carry_lsb``, the bank with every bit on plus one LSB
 against the unary cell. It then turns on one bit at a time and prints
 ``share0`` to ``share3``, each bit's current over its share of the unary
-cell, and ``ratio_err_lsb``, the largest error of a bit in LSB. A last
-operating point with every switch on its DB side is written for the stress
-scan. The ``post`` runs ``rumgrid.measure.vce`` over the bias block, the
-bank and the unary cell with ``--lv`` and prints ``vce_max_v``,
-``vbc_max_v`` and ``lv_vmax_v``. The DC scan covers both switch states. The switching
-transients of the bank's cells are those of a unary cell, which the
-``unary`` bench covers.
+cell, and ``ratio_err_lsb``, the largest error of a bit in LSB. Each of the
+five operating points is written to a raw file, and the ``post`` runs
+``rumgrid.measure.vce`` over the bias block, the bank and the unary cell with
+``--lv``, printing ``vce_max_v``, ``vbc_max_v`` and ``lv_vmax_v``. Every bank
+switch is on each side in some of these states. The unary cell under test
+stays on its D side, since the ``unary`` bench scans both of its states and
+its edges, and the bank's switching transients are a unary cell's.
 
 ``.nodeset`` starts the solver near the solution, and ``rshunt`` hangs
 1 Tohm from every node to ground, because the inner nodes of the rppd
-chains leave the first matrix singular. With the ``.nodeset`` alone, the
-bench took 281 s at ss_hot on the extracted netlists, and with the shunts as
-well 57 s, both while a CI run shared the 2 cores. The shunts moved the
-bank's figures by under 0.0002 LSB.
+chains leave the first matrix singular. With the ``.nodeset`` alone, one
+run of the bench at ss_hot took 281 s on the extracted netlists while a CI
+run shared the 2 cores, and the shunts moved the bank's figures by under
+0.0002 LSB. An operating point with every switch on its DB side failed at
+ss_hot even with the shunts, so the bench has no such state. As it stands,
+``signoff sim`` takes 2.8 to 9.2 s a corner on the extracted netlists
+(2026-12-21).
 
 
 You run it at one corner with::

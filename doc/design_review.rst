@@ -37,9 +37,10 @@ stay on the pending list (``signoff/pending``).
        cascoded collectors and a resistor or npn13G2 above every LV NMOS
        sink.
      - Bias block: rows ``bias_vce`` (every npn13G2 of the bias block, the
-       binary bank and the unary cell they bias) and ``bias_lv_stress`` (every sg13_lv_nmos), DC
-       with every switch on either side, five corners, extracted, from the
-       ``bias`` bench; the voltage budget is in *Bias block and binary bank*.
+       binary bank and the unary cell they bias) and ``bias_lv_stress``
+       (every sg13_lv_nmos), DC in the bench's five switch states, five
+       corners, extracted, from the ``bias`` bench. The voltage budget is in
+       *Bias block and binary bank*.
        Block: the ``vce`` and ``lv_stress`` rows are not built yet
        (pending).
    * - F3
