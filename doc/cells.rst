@@ -199,7 +199,8 @@ The edges abut as follows:
 eight unary cells around it, numbered 0 to 7 along the rows from the bottom
 left. The bank's IOUTP and IOUTN are labelled IOUTP8 and IOUTN8. The bank
 and the tile are clean in signoff's drc and lvs (56 and 704 devices), the
-bank also in pex, and the bank matches on the kit's KLayout LVS deck.
+bank also in pex, and both match on the kit's KLayout LVS deck
+(``signoff run`` and ``make lvs-klayout``, 2026-12-21).
 
 Bias cell
 ---------
@@ -243,4 +244,5 @@ AVSS       Metal1, leg ring rail at the left edge
 =========  =============================================================
 
 The cell is clean in signoff's drc, lvs (106 devices) and pex, and matches
-on the kit's KLayout LVS deck.
+on the kit's KLayout LVS deck (``signoff run`` and ``make lvs-klayout``,
+2026-12-21).

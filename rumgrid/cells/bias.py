@@ -3,9 +3,10 @@
 from rumgrid.cells import draw, npn
 from rumgrid.cells.bias_mirror import GATE_BAR, MARGIN, P_Y, ROW_WIDTH, TAP, bias_mirror
 from rumgrid.cells.current_cell import (HEAD, RESISTOR_TOP, RESISTOR_WIDTH, SEGMENT,
-                                        SEGMENT_LENGTH, SEGMENT_PITCH, SEGMENT_WIDTH, STRAP_X,
-                                        current_cell)
-from rumgrid.cells.unary_cell import AVSS_X, CASCODE_X, UPPER, WIDTH, place_legs
+                                        SEGMENT_PITCH, SEGMENT_WIDTH, STRAP_X,
+                                        current_cell, head_rows, join_heads)
+from rumgrid.cells.unary_cell import (AVSS_X, CASCODE_X, UPPER, WIDTH, drop_cascode_emitter,
+                                      lift_ground_strap, place_legs)
 
 # device row, on the cascode's place and pitch in the unary cell
 QRC_X = CASCODE_X
@@ -86,17 +87,8 @@ def bias(cell):
 def draw_legs(cell):
     """Lay the six replica legs exactly as the unary cell does, with the cascode's links."""
     place_legs(cell, current_cell(cell.layout()))
-
-    # drop the cascode emitter onto the first leg's collector strap
-    strap_x = npn.PITCH / 2 + STRAP_X
-    draw.via(cell, strap_x, UPPER, "Metal2", "Metal3")
-    draw.box(cell, "Metal3", strap_x - 0.145, npn.collector_y(UPPER - npn.ROW_HEIGHT),
-             strap_x + 0.145, UPPER)
-
-    # carry the first leg's ground strap up to the device row's ring rail
-    draw.via(cell, AVSS_X, npn.ring_y(UPPER), "Metal1", "Metal3")
-    draw.box(cell, "Metal3", AVSS_X - 0.145, npn.ring_y(UPPER - npn.ROW_HEIGHT),
-             AVSS_X + 0.145, npn.ring_y(UPPER))
+    drop_cascode_emitter(cell)
+    lift_ground_strap(cell)
 
 
 def draw_chains(cell):
@@ -110,8 +102,7 @@ def draw_chains(cell):
     layout = cell.layout()
     segment = draw.pcell(layout, "rppd", **SEGMENT)
     top = RESISTOR_TOP
-    upper = (top + HEAD[1], top + HEAD[3])
-    lower = (top - SEGMENT_LENGTH - HEAD[3], top - SEGMENT_LENGTH - HEAD[1])
+    upper, lower = head_rows(top)
     taps = {}
 
     # place the segments, mirrored as in the legs
@@ -125,12 +116,8 @@ def draw_chains(cell):
     for chain in CHAINS:
         nets, counts = chain[0::2], chain[1::2]
         length = sum(counts)
-        for offset in range(length - 1):
-            rows = lower if offset % 2 == 0 else upper
-            start = CHAIN_LEFT + (first + offset) * SEGMENT_PITCH
-            draw.box(cell, "Metal1", start + HEAD[0], rows[0],
-                     start + SEGMENT_PITCH + HEAD[2], rows[1])
         start = CHAIN_LEFT + first * SEGMENT_PITCH
+        join_heads(cell, start, top, length)
         taps[nets[0]] = (start + SEGMENT_WIDTH / 2, sum(upper) / 2)
         position = 0
         for net, count in zip(nets[1:], counts):

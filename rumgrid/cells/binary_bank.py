@@ -6,8 +6,8 @@ from rumgrid.cells import draw, npn
 from rumgrid.cells.current_cell import (GROUND_STRAP_X, HEAD, SEGMENT_PITCH, SEGMENT_WIDTH,
                                         STRAP_X, TAIL_GAP, current_cell)
 from rumgrid.cells.switch_pair import HALF_WIDTH, switch_pair
-from rumgrid.cells.unary_cell import (AVSS_X, IMPLANT_SPACE, UPPER, VBCAS_RAIL, VBCAS_X, WIDTH,
-                                      draw_bias_rails, outline, unary_cell)
+from rumgrid.cells.unary_cell import (IMPLANT_SPACE, UPPER, VBCAS_RAIL, VBCAS_X, WIDTH,
+                                      draw_bias_rails, lift_ground_strap, outline, unary_cell)
 
 # columns right of the dummy leg
 LEFT = npn.PITCH
@@ -103,10 +103,7 @@ def binary_bank(cell):
     draw_outputs(cell)
     draw_resistors(cell, slot.bottom)
 
-    # carry the dummy's ground strap up to the top ring rail, as in a unary cell
-    draw.via(cell, AVSS_X, npn.ring_y(UPPER), "Metal1", "Metal3")
-    draw.box(cell, "Metal3", AVSS_X - 0.145, npn.ring_y(UPPER - npn.ROW_HEIGHT),
-             AVSS_X + 0.145, npn.ring_y(UPPER))
+    lift_ground_strap(cell)
 
     # land VBCAS on Metal1 at the left edge where a unary cell has its cascode base
     base = bar(UPPER, npn.BASE_BAR)

@@ -65,14 +65,8 @@ def draw_resistor(cell, x, y):
         draw.place(cell, segment, left + index * SEGMENT_PITCH, top, mirror=True)
     bridge_implants(cell, segment, x, top)
 
-    # join alternate heads, lower pairs from the first segment, upper pairs from the second
-    upper = (top + HEAD[1], top + HEAD[3])
-    lower = (top - SEGMENT_LENGTH - HEAD[3], top - SEGMENT_LENGTH - HEAD[1])
-    for first in range(SEGMENTS - 1):
-        rows = lower if first % 2 == 0 else upper
-        start = left + first * SEGMENT_PITCH
-        draw.box(cell, "Metal1", start + HEAD[0], rows[0],
-                 start + SEGMENT_PITCH + HEAD[2], rows[1])
+    join_heads(cell, left, top, SEGMENTS)
+    upper, _ = head_rows(top)
 
     # ground head up to the ring rail
     emitter_x = left + SEGMENT_WIDTH / 2
@@ -85,6 +79,22 @@ def draw_resistor(cell, x, y):
     draw.box(cell, "Metal2", emitter_x - 0.15, upper[0], emitter_x + 0.15, jog + 0.15)
     draw.box(cell, "Metal2", emitter_x - 0.15, jog - 0.15, x + 0.25, jog + 0.15)
     draw.box(cell, "Metal2", x - 0.25, jog - 0.15, x + 0.25, y + npn.EMITTER_M2[1] + 0.1)
+
+
+def head_rows(top):
+    """Metal1 y ranges of the upper and lower heads of segments hung from `top`."""
+    return ((top + HEAD[1], top + HEAD[3]),
+            (top - SEGMENT_LENGTH - HEAD[3], top - SEGMENT_LENGTH - HEAD[1]))
+
+
+def join_heads(cell, left, top, count):
+    """Chain `count` segments from `left`: lower pairs from the first, upper from the second."""
+    upper, lower = head_rows(top)
+    for first in range(count - 1):
+        rows = lower if first % 2 == 0 else upper
+        start = left + first * SEGMENT_PITCH
+        draw.box(cell, "Metal1", start + HEAD[0], rows[0],
+                 start + SEGMENT_PITCH + HEAD[2], rows[1])
 
 
 def bridge_implants(cell, resistor, x, top):

@@ -31,11 +31,7 @@ def unary_cell(cell):
     ring_bottom = UPPER + npn.RING_OUTER[1]
     draw.box(cell, "Metal1", 0.0, ring_bottom, WIDTH, ring_bottom + npn.RING_WIDTH)
 
-    # cascode emitter onto the first leg's collector strap
-    strap_x = npn.PITCH / 2 + STRAP_X
-    draw.via(cell, strap_x, UPPER, "Metal2", "Metal3")
-    draw.box(cell, "Metal3", strap_x - 0.145, npn.collector_y(UPPER - npn.ROW_HEIGHT),
-             strap_x + 0.145, UPPER)
+    drop_cascode_emitter(cell)
 
     # cascode base out to the left edge
     base = (UPPER + npn.BASE_BAR[1], UPPER + npn.BASE_BAR[3])
@@ -50,10 +46,7 @@ def unary_cell(cell):
     draw.box(cell, "Metal2", turn_x - 0.15, UPPER - COMMON_HALF,
              SWITCH_X - HALF_WIDTH + 0.1, UPPER + COMMON_HALF)
 
-    # ground strap of the first leg up to the upper ring rail
-    draw.via(cell, AVSS_X, npn.ring_y(UPPER), "Metal1", "Metal3")
-    draw.box(cell, "Metal3", AVSS_X - 0.145, npn.ring_y(UPPER - npn.ROW_HEIGHT),
-             AVSS_X + 0.145, npn.ring_y(UPPER))
+    lift_ground_strap(cell)
 
     # abutment box, with the resistor's implants IMPLANT_SPACE above its bottom edge
     extent = cell.dbbox()
@@ -78,6 +71,21 @@ def place_legs(cell, leg):
         row_y = row * npn.ROW_HEIGHT
         draw.box(cell, "Metal1", TAIL_GAP, row_y + npn.COLLECTOR_BAR[1],
                  WIDTH - TAIL_GAP, row_y + npn.COLLECTOR_BAR[3])
+
+
+def drop_cascode_emitter(cell):
+    """Bring the emitter of a cascode at (CASCODE_X, UPPER) onto the first leg's collector strap."""
+    strap_x = npn.PITCH / 2 + STRAP_X
+    draw.via(cell, strap_x, UPPER, "Metal2", "Metal3")
+    draw.box(cell, "Metal3", strap_x - 0.145, npn.collector_y(UPPER - npn.ROW_HEIGHT),
+             strap_x + 0.145, UPPER)
+
+
+def lift_ground_strap(cell):
+    """Carry the first leg's ground strap up to the ring rail of the row at UPPER."""
+    draw.via(cell, AVSS_X, npn.ring_y(UPPER), "Metal1", "Metal3")
+    draw.box(cell, "Metal3", AVSS_X - 0.145, npn.ring_y(UPPER - npn.ROW_HEIGHT),
+             AVSS_X + 0.145, npn.ring_y(UPPER))
 
 
 def draw_bias_rails(cell, bottom, top):
