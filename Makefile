@@ -10,12 +10,16 @@ CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all layout check-repeat pytest test signoff clean lvs-klayout
+.PHONY: all layout sequence check-repeat pytest test signoff clean lvs-klayout sequence-plots
 
-all: layout signoff
+all: layout sequence signoff
 
 layout:
 	$(KLAYOUT) -zz -rd out=$(GDS_DIR) -r scripts/make_layout.py
+
+# Balanced order of the 63 slots; signoff compares it with the committed copy
+sequence:
+	$(PYTHON) -m rumgrid.sequence.placement --case dac10_msb --out build/sequence/placement.csv
 
 # Build twice into scratch folders and compare byte for byte
 check-repeat:
@@ -34,7 +38,7 @@ pytest:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: layout pytest check-repeat lvs-klayout signoff
+test: layout sequence pytest check-repeat lvs-klayout signoff
 
 clean:
 	rm -rf build
@@ -48,3 +52,7 @@ LVS_DIR := build/lvs-klayout
 lvs-klayout:
 	$(PYTHON) scripts/lvs_klayout.py --deck "$(LVS_DECK)" --deck-python "$(LVS_PYTHON)" \
 	  --timeout $(LVS_TIMEOUT) --gds $(GDS_DIR) --schematics cells --out $(LVS_DIR) $(CELLS)
+
+# Array and INL pictures of every sequence case, dac10_msb from its placement
+sequence-plots:
+	$(PYTHON) -m rumgrid.sequence.plots --out build/plots --placement designs/dac10_msb/placement.csv

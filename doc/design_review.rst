@@ -57,14 +57,19 @@ stay on the pending list (``signoff/pending``).
      - Step II caps the subset size, widens the failing margin in fixed steps
        up to a fixed count, records the margins used, and raises
        ``MarginsExhausted`` past the count.
-     - Not built yet: the sequence library (pending).
+     - ``test_zero_xy_margin_ends`` starts Δxy at 0 on the 8 × 8 grid and
+       ends with Δxy widened to 7 at the corner cells;
+       ``test_margins_exhausted`` raises with no widening allowed. The
+       margins used are written into ``placement.csv``.
    * - F5
      - The binary bank's slot taken out of a 64-cell scheme adds up to
        0.40 LSB of INL.
      - high
      - The sequence is generated for the 63-slot outline with that slot as a
        hole.
-     - Not built yet: the sequence library and the placer (pending).
+     - Sequence: ``designs/dac10_msb/placement.csv`` is generated with slot
+       (3, 4) as a hole, and the tests of *Switching sequences* run on it.
+       Not built yet: the placer (pending).
    * - F6
      - The 1.1 × bound test and the swap fault cannot fail cleanly: the exact
        bound raises on 256 sources, floats defeat the count method, and a
@@ -74,7 +79,10 @@ stay on the pending list (``signoff/pending``).
        integer-scaled errors and raises ``BoundUndecided`` past its state
        count, and the swap fault is pinned to a Step III pair with unequal
        errors.
-     - Not built yet: the sequence library and the swap fault (pending).
+     - ``test_symmetric_within_bound`` (ratio 1.017 at the worst centre),
+       the ``sequence_swap`` fault (the first Step III pair numbered the
+       wrong way round gives 2.129), and the bound tests on integers,
+       scaled floats, unscalable floats and the state limit.
    * - F7
      - Half an LSB is 1 µA on a 2 mA branch, below what ngspice resolves at
        a reltol of 1e-3.
@@ -114,8 +122,9 @@ stay on the pending list (``signoff/pending``).
      - medium
      - Cells are weighted by area in 8-bit unit cells, and the sweep uses the
        paper's 9-point grid.
-     - Not built yet: the test that reproduces the published bounds
-       (pending).
+     - ``tests/test_sequence_compare.py`` reproduces 0.42, 1.56 and 0.369,
+       and ``python -m rumgrid.sequence.compare`` prints none of our figures
+       unless they are reproduced.
    * - F11
      - The plan's CI steps added up to 77 minutes against a 60-minute limit.
      - high
@@ -169,5 +178,8 @@ stay on the pending list (``signoff/pending``).
      - The committed 63-slot ``placement.csv`` must hold its worst INL within
        a stated multiple of equation 2 under quadratic fields with the centre
        swept over the array, and under linear and quadratic fields combined.
-     - Not built yet: the sequence library and this acceptance case
-       (pending, ``rumgrid:test:placement_quadratic``).
+     - ``test_placement_quadratic`` holds the committed order within 2 ×
+       equation 2 with the centre at every slot (1.518), on a 9 × 9 grid
+       from edge to edge (1.614), under linear plus centred quadratic
+       fields (1.451), and at the drawn pitch (1.863). An order that
+       switches the corners first reaches 16.9 and fails.

@@ -14,8 +14,8 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout from source and runs `signoff run signoff/dac10_msb.toml`, printing its verdict |
-| `make test` | builds the layouts, runs pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck on every cell, and runs `signoff run` |
+| `make` | builds every layout and the switching order from source and runs `signoff run signoff/dac10_msb.toml`, printing its verdict |
+| `make test` | builds the layouts and the switching order, runs pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck on every cell, and runs `signoff run` |
 
 `.ci/run` installs what the tests use, runs `make test`, and prints the
 pending list.
@@ -37,15 +37,25 @@ The project needs these on PATH, and the IHP SG13G2 kit in
 | ngspice | 45 | benches |
 | Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS inside `signoff` |
 | Python | 3.11, with NumPy and the `klayout` module | the library and its tests |
+| matplotlib | 3.11 | `make sequence-plots` |
 
-`.ci/run` installs pytest and the `rumgrid` package itself with pip, and
-`make` and `diffutils` with apt-get where they are missing. The plan names
-NumPy and `klayout.db`, which are both served here and used as they are.
-matplotlib, named for the sequence plots, is not installed yet because
-nothing built so far draws a plot.
+`.ci/run` installs pytest, matplotlib and the `rumgrid` package itself with
+pip, and `make` and `diffutils` with apt-get where they are missing.
 
 The kit's ngspice set-up reads `$PDK`, which points at another kit on these
 machines, so the Makefile exports `PDK=ihp-sg13g2`.
+
+## Switching order
+
+`rumgrid.sequence` generates the switching order of a unary array with the
+balanced algorithm, and needs NumPy only. *Switching sequences* under
+`doc/` describes it and compares its INL with the published figures.
+
+| Make target or command | Output |
+|---|---|
+| `make sequence` | `build/sequence/placement.csv`, the order of the 63 slots; signoff holds the committed `designs/dac10_msb/placement.csv` equal to it |
+| `make sequence-plots` | `build/plots/CASE_array.png` and `CASE_inl.png` for every case |
+| `python -m rumgrid.sequence.compare` | our INL and bounds beside the paper's, once the paper's bounds are reproduced |
 
 ## Layout
 
