@@ -62,8 +62,8 @@ and, for a non-symmetric array, BX and BY, half the largest |x| and |y|.
 Step II looks for the fewest cells A_p, at most two, whose running sums stay
 within B + Δ (equation 4) and end within Δ of −B or +B (equations 5 and 6),
 followed by the most positive and the most negative remaining cells, each
-within Δ of the extreme. Among the candidates one is taken at random from
-the seeded generator. Step III numbers them, most positive first when the
+within Δ of the extreme (the 12 most extreme at most). Among the candidates
+with the widest pair one is taken at random from the seeded generator. Step III numbers them, most positive first when the
 sum is at or below zero. A non-symmetric array also holds the running sums
 of x and y within BX + Δx and BY + Δy (equations 10 and 11), and holds
 |Σx| + |Σy| within Δxy of BX + BY at every prefix.
