@@ -72,6 +72,14 @@ def test_unscalable_float_raises():
         bound.exact([float("nan"), 1.0])
     with pytest.raises(bound.BoundUnscalable):
         bound.exact([True, -1])
+    with pytest.raises(bound.BoundUnscalable, match="not a number"):
+        bound.exact(["1", -1])
+
+
+@pytest.mark.parametrize("scale", [0, -2, 0.5, "4"])
+def test_bad_scale_raises(scale):
+    with pytest.raises(bound.BoundUnscalable, match="scale"):
+        bound.exact([1, -1], scale=scale)
 
 
 def test_state_limit_raises():

@@ -30,9 +30,12 @@ def simple(errors):
 
 def scaled(errors, scale=1):
     """Integers equal to errors x scale, or BoundUnscalable."""
+    if not isinstance(scale, (int, np.integer, Fraction)) or isinstance(scale, bool) or scale <= 0:
+        raise BoundUnscalable(f"scale {scale!r} is not a positive integer or fraction")
     integers = []
     for value in errors:
-        if isinstance(value, (bool, np.bool_)):
+        if isinstance(value, (bool, np.bool_)) or not isinstance(
+                value, (int, float, Fraction, np.integer, np.floating)):
             raise BoundUnscalable(f"{value!r} is not a number")
         if isinstance(value, (float, np.floating)) and not np.isfinite(value):
             raise BoundUnscalable(f"{value!r} is not finite")
