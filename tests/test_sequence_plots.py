@@ -16,7 +16,7 @@ def assert_png(path):
 
 
 def write_placement(path, outline, order, seed=3):
-    numbers = plots.slot_numbers(outline, order)
+    numbers = placement.slot_numbers(outline, order)
     margins = dict.fromkeys(numbers, balanced.Margins(0.0))
     placement.write(path, placement.Placement(outline, numbers, margins, seed), "test")
     return path
@@ -38,7 +38,7 @@ def test_symmetric_halves_share_numbers(tmp_path):
     outline = fields.symmetric_square("tiny_symmetric", 4, 4)
     order = np.array([3, 0, 7, 1, 6, 2, 5, 4])
     print("numbering tiny_symmetric, 8 sources as 16 half cells", flush=True)
-    numbers = plots.slot_numbers(outline, order)
+    numbers = placement.slot_numbers(outline, order)
     assert len(numbers) == 16
     for slot, number in numbers.items():
         assert numbers[outline.mirror(*slot)] == number
@@ -57,7 +57,7 @@ def test_order_must_be_a_permutation():
     outline = fields.square("tiny", 2, 2.0)
     print("refusing an order with a source twice", flush=True)
     with pytest.raises(OrderError):
-        plots.slot_numbers(outline, [0, 1, 1, 3])
+        placement.slot_numbers(outline, [0, 1, 1, 3])
 
 
 # Command line with a placement file

@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass
 
-
 from rumgrid.sequence import balanced, fields, inl
 
 # Bank slot of dac10_msb, one of the four middle slots

@@ -75,13 +75,6 @@ def paper_figure(table, array, scheme, column, where="Table 3"):
     return value
 
 
-def index_grid(outline):
-    """Centres on the grid of slot indices from the middle, one unit a slot."""
-    columns = np.arange(outline.columns) - (outline.columns - 1) / 2
-    rows = np.arange(outline.rows) - (outline.rows - 1) / 2
-    return [(x0, y0) for x0 in columns for y0 in rows]
-
-
 def average_bound(outline, sweep_fields):
     return float(np.mean([bound.simple(fields.source_errors(outline, error))
                           for _, error in sweep_fields]))
@@ -114,7 +107,7 @@ def published_bounds(table):
                   paper_figure(table, "6-bit non-symmetric", "Bound square", "quadratic"),
                   2, False),
         Published("6-bit non-symmetric square, quadratic, centre on the slot-index grid",
-                  average_bound(nonsym6, inl.quadratic_fields(index_grid(nonsym6))),
+                  average_bound(nonsym6, inl.quadratic_fields(inl.index_grid(nonsym6))),
                   paper_figure(table, "6-bit non-symmetric", "Bound square", "quadratic"),
                   2, False),
     ]
@@ -129,7 +122,7 @@ def figures(outline, order):
     slots = inl.summary(inl.sweep(outline, order,
                                   inl.quadratic_fields(inl.cell_centre_grid(outline))))["average"]
     index = inl.summary(inl.sweep(outline, order,
-                                  inl.quadratic_fields(index_grid(outline))))["average"]
+                                  inl.quadratic_fields(inl.index_grid(outline))))["average"]
     return linear, slots, index
 
 
@@ -154,7 +147,7 @@ def compare_case(name, table):
             ("row-column", *figures(outline, peer)),
             ("equation 2", 0.0 if outline.symmetric else average_bound(outline, inl.linear_fields()),
              average_bound(outline, inl.quadratic_fields(inl.cell_centre_grid(outline))),
-             average_bound(outline, inl.quadratic_fields(index_grid(outline))))]
+             average_bound(outline, inl.quadratic_fields(inl.index_grid(outline))))]
     paper = {}
     if name in ARRAYS:
         array = ARRAYS[name]

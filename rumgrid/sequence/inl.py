@@ -42,6 +42,13 @@ def cell_centre_grid(outline):
     return [(x0, y0) for x0 in columns for y0 in rows]
 
 
+def index_grid(outline):
+    """Centres on the grid of slot indices from the middle, one unit a slot."""
+    columns = np.arange(outline.columns) - (outline.columns - 1) / 2
+    rows = np.arange(outline.rows) - (outline.rows - 1) / 2
+    return [(float(x0), float(y0)) for x0 in columns for y0 in rows]
+
+
 def quadratic_fields(centres, a21=0.01, a22=0.01):
     return [((x0, y0), fields.quadratic(a21, a22, x0, y0)) for x0, y0 in centres]
 

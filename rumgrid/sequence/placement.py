@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rumgrid.sequence import balanced, cases, fields
+from rumgrid.sequence import balanced, cases, fields, inl
 
 GENERATOR = "rumgrid.sequence.placement"
 COLUMNS = ("row", "column", "x", "y", "sequence", "weight",
@@ -34,12 +34,16 @@ class Placement:
         return np.array([first[slot] for slot in ranked], dtype=int)
 
 
+def slot_numbers(outline, order):
+    """Sequence number of every slot, both half cells of a symmetric source alike."""
+    order = inl.check_order(order, len(outline.sources))
+    return {slot: position for position, source in enumerate(order, start=1)
+            for slot in outline.sources[source]}
+
+
 def from_order(outline, result, seed):
-    numbers, margins = {}, {}
-    for position, (source, used) in enumerate(zip(result.order, result.margins), start=1):
-        for slot in outline.sources[source]:
-            numbers[slot] = position
-            margins[slot] = used
+    numbers = slot_numbers(outline, result.order)
+    margins = {slot: result.margins[numbers[slot] - 1] for slot in numbers}
     return Placement(outline, numbers, margins, seed)
 
 

@@ -26,16 +26,6 @@ ARRAY_INCHES = 9.0
 MARGIN_INCHES = (0.8, 0.6, 0.3, 0.5)
 
 
-def slot_numbers(outline, order):
-    """Sequence number of every slot, both half cells of a symmetric source alike."""
-    order = inl.check_order(order, len(outline.sources))
-    numbers = {}
-    for position, source in enumerate(order, start=1):
-        for slot in outline.sources[source]:
-            numbers[slot] = position
-    return numbers
-
-
 def save(figure, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -46,7 +36,7 @@ def save(figure, path):
 
 def draw_array(outline, order, path, title, hole_label=""):
     """Slots to scale, each with its sequence number."""
-    numbers = slot_numbers(outline, order)
+    numbers = placement.slot_numbers(outline, order)
     count = len(outline.sources)
     width = outline.columns * outline.width
     height = outline.rows * outline.height
