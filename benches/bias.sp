@@ -45,11 +45,13 @@ XQLS AVDD HI CL 0 npn13G2 Nx=62
 * Half an LSB is 1 uA on a 2 mA branch, so the default reltol is too loose.
 .options reltol=1e-5
 
-* Start near the solution, and hang 1 Tohm on every node: the rppd chains'
-* inner nodes otherwise leave the first matrix singular, and ss_hot then takes
-* minutes of gmin stepping. The shunts draw a few pA.
+* Start the bias nodes and every tail and common node near their levels.
+* From the all-zero start the tails and common nodes hang on gmin alone, and
+* at 125 C the solver then needs true gmin stepping.
 .nodeset v(vb0)=1.45 v(vbcas)=2.1 v(iref)=2.2 v(xb.n)=2.85 v(xb.xd)=2.2
-.options rshunt=1e12
+.nodeset v(xdut.tail)=1.4 v(xdut.com)={vdd-1.1} v(tl)=1.4 v(cl)={vdd-1.1}
+.nodeset v(xbank.t0)=1.4 v(xbank.t1)=1.4 v(xbank.t2)=1.4 v(xbank.t3)=1.4
+.nodeset v(xbank.com0)={vdd-1.1} v(xbank.com1)={vdd-1.1} v(xbank.com2)={vdd-1.1} v(xbank.com3)={vdd-1.1}
 
 .control
 * run on one thread; an OpenMP build of ngspice starts two by default

@@ -37,6 +37,11 @@ XDUT IOUTP IOUTN D DB VB0 VBCAS 0 unary_cell
 * Half an LSB is 1 uA on a 2 mA branch, so the default reltol is too loose.
 .options reltol=1e-5
 
+* Start TAIL and COM near their levels. From the all-zero start every npn13G2
+* is off and both nodes hang on gmin alone, and at 125 C the solver then fails
+* the transient's operating point with KLU.
+.nodeset v(vb0)=1.5 v(xdut.tail)=1.5 v(xdut.com)={vdd-1.1}
+
 .control
 * run on one thread; an OpenMP build of ngspice starts two by default
 set num_threads=1

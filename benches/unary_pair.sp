@@ -39,6 +39,9 @@ XB IOUTPB IOUTNB DB DBB VB0 VBCAS 0 unary_cell
 
 .options reltol=1e-5
 
+* Start TAIL and COM of both cells near their levels, as in the unary bench
+.nodeset v(vb0)=1.5 v(xa.tail)=1.5 v(xa.com)={vdd-1.1} v(xb.tail)=1.5 v(xb.com)={vdd-1.1}
+
 .control
 * run on one thread; an OpenMP build of ngspice starts two by default
 set num_threads=1

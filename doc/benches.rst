@@ -7,7 +7,8 @@ of six ``current_cell`` legs fed with ``iref``, hold VBCAS 0.7 V above VB0,
 drive D and DB through ``rdrive`` from ideal sources whose high level is
 AVDD - 0.35 V and low level 0.4 V below it, and tie each output to AVDD
 through a 0 V sense source and ``rload``. Both run at a reltol of 1e-5,
-because half an LSB is 1 uA on a 2 mA branch.
+because half an LSB is 1 uA on a 2 mA branch, and on the KLU solver from
+node sets described under *Solver and starting point*.
 
 ``benches/unary.sp``
    Solves the operating point with D high and with D low, then runs a
@@ -201,19 +202,138 @@ By hand: AVDD - (VH - VBE) = 3.3 - (2.95 - 0.756)        1.106
 The settling measurement is checked against a single-pole waveform, whose
 time to 1/32 is tau ln 32, in ``tests/test_settle.py``.
 
+Solver and starting point
+-------------------------
+
+Every bench runs on ngspice's KLU solver, which ``[spice] options = "klu"``
+in ``signoff/dac10_msb.toml`` sets for every simulation. The default solver,
+Sparse 1.3, fills in the matrix of the rppd chains: the pair bench's
+extracted deck has 1,832 equations, and Sparse fills its matrix in to 38,935
+non-zeros, against 878 when a leg had one bent resistor.
+
+Each deck starts VB0 and every cell's TAIL and COM near their levels with
+``.nodeset``. Without the node sets, the ``unary`` bench's transient
+operating point failed with KLU at ss_hot and ff_hot ("timestep too small").
+The first Newton solve of an operating point failed, and gmin stepping
+took over, at tt, ss_hot and ff_hot on Sparse and at every corner on KLU.
+The failure runs as follows:
+
+1. ngspice starts from zero volts with every npn13G2 off. TAIL and COM then
+   hang on gmin alone, and IREF drives its current into the replica's VB0,
+   so the first Newton steps throw these nodes far beyond any real voltage.
+   In the last landing's ``unary_pair`` and ``bias`` runs at 125 C the
+   rppd model warns hundreds to thousands of times that a terminal stands
+   more than its ``vmax`` of 9.9e9 V from its body.
+2. The kit's rppd model saturates there. One 29.25 um segment carries at
+   most 0.87 A at any voltage (velocity saturation), so its slope falls from
+   5.9e-5 S at 1 V to 8.7e-7 S at 1 MV (one segment at ss_hot, an ngspice
+   run of 2026-12-22). A join net of a chain, tied to two segment ends and
+   nothing else, is then left with an all but empty row, and the
+   factorisation stops there. This is why the singular-matrix warnings name
+   a chain's join net or an rppd model's internal node (``nr1#i1``).
+3. The npn13G2's self-heating node takes the same steps, which ngspice
+   reports as "The temperature limiting function received NaN".
+4. Sparse recovers by gmin stepping, slowly on its filled-in matrix. KLU's
+   gmin stepping diverged at 125 C.
+
+With the node sets, every operating point at tt, ss_cold and ff_cold
+converges at the first Newton solve with no warning. At 125 C the kit's
+npn13G2 still fails the first Newton solve from ngspice's junction
+initialisation, even as one device between two ideal sources and with its
+self-heating switched off (a test deck outside the project, 2026-12-22), so
+the hot corners still run gmin stepping. There the warnings name an
+npn13G2's internal collector node, and the solve converges. The bias bench
+at 125 C needs true gmin stepping, because dynamic gmin stepping fails
+there.
+
+The shunts of 1 Tohm that the bias bench used to hang on every node were
+dropped. They were put in for the singular first matrix, whose cause is
+the one above, and they moved the bank's figures by up to 1.2e-4 LSB.
+
+Two solvers against each other
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares three sets of runs on the extracted netlists, all with
+the seeds 1 to 40. The first set is ``signoff sim signoff/dac10_msb.toml
+unary unary_pair bias``, on KLU. The second is the same command with the
+``[spice]`` table removed from a copy of the configuration, so that the same
+decks run on Sparse. The third is the last landing's decks (no node sets,
+the shunts in the bias bench) on Sparse, from a CI run of that landing on a
+clean clone. All three were run on 2026-12-22. The last three columns give
+the largest difference from the first set over every corner, load and
+sample, and the tolerance that this document holds the solvers to.
+
+=============================  ==============  ============  ==============  ===========
+Figure                         Largest value   Sparse, same  Sparse, decks   Tolerance
+                               on KLU          decks         as they were
+=============================  ==============  ============  ==============  ===========
+``iout_ua`` (unary)            31.2308 uA      8e-9 uA       9e-9 uA         1e-4 uA
+``ioff_pct``                   1.696e-3 %      1.8e-5 of     2.1e-5 of       1e-4 of
+                                               the value     the value       the value
+``vce_max_v``, ``vbc_max_v``   1.29933 V       0             0               1e-5 V
+(unary)
+``t_settle_ns``                0.091588 ns     0             0               1e-5 ns
+``d_pct``, one sample          0.2943 %        5.1e-5 %      5.1e-5 %        1e-4 %
+sigma of ``d_pct``, a corner   0.12564 %       1e-5 %        1e-5 %          1e-4 %
+``iout_ua`` (bias)             31.2984 uA      5.7e-6 uA     4.6e-5 uA       1e-4 uA
+bias voltages (six figures)    2.3255 V        1.0e-6 V      1.0e-5 V        2e-5 V
+``share0`` to ``share3``       1.0187          4e-6          4e-5            1e-4
+bank errors in LSB (six        0.1666 LSB      1.6e-5 LSB    1.2e-4 LSB      2e-4 LSB
+figures)
+bank sigma/mean (four rows)    0.0086622       0             7.1e-7          2e-6
+=============================  ==============  ============  ==============  ===========
+
+The bias voltages are ``vb0_v``, ``vbcas_v``, ``iref_headroom_v``,
+``vce_max_v``, ``vbc_max_v`` and ``lv_vmax_v``. The bank errors are
+``err0_lsb`` to ``err3_lsb``, ``ratio_err_lsb`` and ``carry_lsb``. A zero
+means equal in every printed digit. Every row of ``signoff/dac10_msb.toml``
+is met in all three sets, so the 40-sample rows give the same verdict. The
+middle column holds the solvers' own differences, which lie within the
+reltol of 1e-5. The larger differences of the bank in the right-hand column
+come from the shunts.
+
 Run time
---------
+~~~~~~~~
 
-The straight chain costs simulation time, not accuracy. With ten segments a
-leg, the pair bench's extracted deck has 1,832 equations against 698 with the
-bent resistor, and Sparse 1.3 fills its matrix in to 38,935 non-zeros against
-878. Both need 392 iterations, including ngspice's dynamic gmin stepping, so
-one operating point (ff_hot, seed 1, one thread) takes 2.4 s against 0.48 s.
-On 8 cores, 300 samples at ff_hot take 2 min 56 s against 20 s.
+One run of the ``unary_pair`` bench at ss_hot (seed 15, one thread) takes
+127 s as the decks were, 2.4 s with the node sets on Sparse, and 0.40 s on
+KLU. The last landing's CI run on 2 cores spent 1,866 s in signoff's spec
+step. Every bench sets ``num_threads=1`` in its control block, because an
+OpenMP build of ngspice otherwise evaluates the devices on two threads.
 
-``.options klu`` solved the same operating point in 0.35 s and printed the
-same ``d_pct`` to six digits, but it failed the operating point of the
-``unary`` bench at ss_hot ("timestep too small") in a full ``signoff run``,
-so the benches keep ngspice's default solver. Every bench sets
-``num_threads=1`` in its control block, because an OpenMP build of ngspice
-otherwise evaluates the devices on two threads.
+Cost of the block
+-----------------
+
+``make scaling`` extracts ``unary_cell`` and ``bias`` with ``signoff
+extract`` and runs ``scripts/scaling.py``. Its deck puts N extracted unary
+cells on one extracted bias block, with every output on one 12.5 ohm load
+a side and every switch input driven through its own ``rdrive`` with the
+locked edge. It solves one operating point at full scale and one transient
+with a full-scale step up at 1 ns and down at 4 ns (7 ns at a step of at
+most 2 ps), on KLU with the node sets above, on one thread. The script
+runs one case at a time and takes each time from ngspice's own analysis
+timer. The table is from ``make scaling`` on 2026-12-22, on an 8-core
+machine with the case pinned to one otherwise idle core.
+
+=====  ======  ======  =============  =============  ===============
+Cells  Corner  Op (s)  Transient (s)  Whole run (s)  Full scale (uA)
+=====  ======  ======  =============  =============  ===============
+8      tt      0.10    23.9           24.4           249.71
+16     tt      0.24    57.7           58.4           499.42
+32     tt      0.86    111.2          113.5          998.81
+64     tt      2.13    243.8          248.1          1,997.50
+8      ss_hot  0.55    21.6           22.4           248.73
+16     ss_hot  1.54    45.5           47.6           497.41
+32     ss_hot  3.35    112.0          116.2          994.57
+64     ss_hot  17.22   248.4          267.7          1,988.19
+=====  ======  ======  =============  =============  ===============
+
+A least-squares fit of log time against log N gives an operating point that
+grows as N^1.5 at tt and N^1.6 at ss_hot, and a transient that grows as
+N^1.1 at tt and N^1.2 at ss_hot. The operating point of 64 cells at ss_hot
+is the one that runs gmin stepping. The transient's cost is set by its
+step of at most 2 ps (about 3,500 time points), so a block bench should
+choose that step from the edge it must resolve. Each whole run is the
+process's wall time and exceeds the two analyses by the netlist's loading.
+At tt, 64 cells give 1,997.50 uA at full scale, and 64 times the bias
+bench's cell current at tt (31.205 uA) is 1,997.1 uA.

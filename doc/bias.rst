@@ -234,16 +234,13 @@ switch is on each side in some of these states. The unary cell under test
 stays on its D side, since the ``unary`` bench scans both of its states and
 its edges, and the bank's switching transients are a unary cell's.
 
-``.nodeset`` starts the solver near the solution, and ``rshunt`` hangs
-1 Tohm from every node to ground, because the inner nodes of the rppd
-chains leave the first matrix singular. With the ``.nodeset`` alone, one
-run of the bench at ss_hot took 281 s on the extracted netlists while a CI
-run shared the 2 cores, and the shunts moved the bank's figures by under
-0.0002 LSB. An operating point with every switch on its DB side failed at
-ss_hot even with the shunts, so the bench has no such state. As it stands,
-``signoff sim`` takes 2.8 to 9.2 s a corner on the extracted netlists
-(2026-12-21).
-
+``.nodeset`` starts the bias nodes and every tail and common node near their
+levels, for the reasons given under *Solver and starting point* in *Unary
+cell benches*, and the bench runs on KLU. One run takes 0.40 s at tt and
+2.7 s at ss_hot, where true gmin stepping still runs (extracted netlists,
+one thread, 2026-12-22). An operating point with every switch on its DB
+side failed at ss_hot on Sparse even with the shunts that the bench then
+had, so the bench has no such state.
 
 You run it at one corner with::
 

@@ -3,8 +3,9 @@ Design review
 
 Findings F1 to F11 come from the design review of the plan that preceded any
 design work, F12 to F14 from the review of the plan's changes after the unary
-cell was drawn, and cases R2-1 onwards from a second review, which read the
-plan and the specification without simulating. Each row names the case that fails,
+cell was drawn, cases R2-1 onwards from a second review, which read the
+plan and the specification without simulating, and R3-1 to R3-5 from the
+review of the routing plan. Each row names the case that fails,
 how severe it is, the fix that the design carries, and the row, test or run
 that covers it. A finding whose part is not built yet says so, and its rows
 stay on the pending list (``signoff/pending``).
@@ -130,8 +131,8 @@ stay on the pending list (``signoff/pending``).
      - high
      - CI is budgeted at 60 minutes on 2 cores, with 40 minutes for
        ``signoff run``.
-     - The closing note of each landing gives the wall time of ``.ci/run``
-       and ``signoff run`` with the core count.
+     - ``.ci/run`` prints the time of each step (install, each step of
+       ``make test``, each signoff check) and its own, with the core count.
    * - F12
      - The drawn cell could not abut. Its tail rails ran the full cell width,
        so cells side by side would share one tail and their cascodes would
@@ -183,3 +184,47 @@ stay on the pending list (``signoff/pending``).
        from edge to edge (1.614), under linear plus centred quadratic
        fields (1.451), and at the drawn pitch (1.863). An order that
        switches the corners first reaches 16.9 and fails.
+   * - R3-1
+     - signoff's rc extraction puts no resistance on a net that touches an
+       npn13G2 terminal, so the output trees, the switch lines and VBCAS
+       extract as capacitance only.
+     - high
+     - The trunk report is checked against KLayout's own resistance
+       extractor, and the block's documents bound the missing resistance by
+       hand.
+     - Not built yet: the router and its report (pending).
+   * - R3-2
+     - ngspice's default solver fills in the rppd chains' matrix, so a
+       64-cell block would take hours for each operating point, and with
+       KLU the ``unary`` bench's transient operating point failed at ss_hot.
+     - high
+     - Every bench runs on KLU. Each deck starts VB0 and every cell's TAIL
+       and COM near their levels with ``.nodeset``, because from zero the
+       first Newton steps throw those nodes far out, where the rppd model's
+       slope collapses.
+     - Every bench of ``signoff/dac10_msb.toml`` at all five corners, with
+       the solvers compared in *Unary cell benches*, section Solver and
+       starting point. ``make scaling`` times 8 to 64 extracted cells on
+       the bias block (64 cells: 2.1 s for the operating point and 244 s
+       for the transient at tt, 17 s and 248 s at ss_hot).
+   * - R3-3
+     - A 5 % longer rppd segment does not fit the cell, so the planted rppd
+       fault would short its legs and fail for the wrong reason.
+     - high
+     - The faulted copy must be clean in DRC and LVS, and may raise its slot
+       pitch.
+     - Not built yet: the rppd fault (pending).
+   * - R3-4
+     - With one AVSS exit the guard ring carries half of the 2 mA round the
+       array, and the AVSS spread reaches 0.78 to 2.3 mV against 0.5 mV.
+     - medium
+     - AVSS leaves the ring on both sides, or the ring carries a TopMetal1
+       band of at least 15 um.
+     - Not built yet: the router and the linearity bench (pending).
+   * - R3-5
+     - IOUTP and IOUTN lie at the same height in a cell, so H-trees offset
+       only in x overlap on TopMetal1.
+     - medium
+     - Every IOUTN leaf takes the same jog of at least 3.5 um in y, and the
+       IOUTN tree is the IOUTP tree moved in x and y.
+     - Not built yet: the router (pending).
