@@ -10,7 +10,9 @@ CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-.PHONY: all layout sequence check-repeat pytest test signoff clean lvs-klayout sequence-plots
+TEST_STEPS := layout sequence pytest check-repeat lvs-klayout signoff
+
+.PHONY: all layout sequence check-repeat pytest test signoff clean lvs-klayout sequence-plots scaling
 
 all: layout sequence signoff
 
@@ -38,7 +40,13 @@ pytest:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-test: layout sequence pytest check-repeat lvs-klayout signoff
+# Run the steps in order and print the time of each
+test:
+	@for step in $(TEST_STEPS); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "step $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build
@@ -56,3 +64,12 @@ lvs-klayout:
 # Array and INL pictures of every sequence case, dac10_msb from its placement
 sequence-plots:
 	$(PYTHON) -m rumgrid.sequence.plots --out build/plots --placement designs/dac10_msb/placement.csv
+
+# Cost of one op and one full-scale transient of N extracted unary cells on
+# the bias block, one run at a time on one thread; outside CI
+SCALING_CELLS ?= 8,16,32,64
+SCALING_CORNERS ?= tt,ss_hot
+
+scaling: layout
+	$(SIGNOFF) extract $(CONFIG) unary_cell bias
+	$(PYTHON) scripts/scaling.py --cells $(SCALING_CELLS) --corners $(SCALING_CORNERS) --out build/scaling

@@ -18,7 +18,7 @@ On a fresh machine with the tools below, two commands do everything:
 | `make test` | builds the layouts and the switching order, runs pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck on every cell, and runs `signoff run` |
 
 `.ci/run` installs what the tests use, runs `make test`, and prints the
-pending list.
+pending list and the time of each step and of each signoff check.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list
@@ -34,7 +34,7 @@ The project needs these on PATH, and the IHP SG13G2 kit in
 |---|---|---|
 | `signoff` | 1.6c | the sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch |
 | KLayout | 0.30.8 | cell generators (SG13_dev PCells), the kit's DRC and LVS decks |
-| ngspice | 45 | benches |
+| ngspice | 45 | benches, on its KLU solver |
 | Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS inside `signoff` |
 | Python | 3.11, with NumPy and the `klayout` module | the library and its tests |
 | matplotlib | 3.11 | `make sequence-plots` |
@@ -66,6 +66,7 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell, against its schematic |
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
+| `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (about 15 minutes on one core; not in CI) |
 
 The generators are in `rumgrid/cells/`, one function a primitive, and run
 inside `klayout -zz` with `KLAYOUT_PATH` pointing at the kit's KLayout
