@@ -89,7 +89,7 @@ def write_deck(cells, header, netlists):
         "RLN ON IOUTN {rload}",
     ]
 
-    # one driver resistor on each switch input, as every D<k> has its own
+    # give each switch input its own driver, as every D<k> of the block has
     for k in range(1, cells + 1):
         lines.append(f"RD{k} DS D{k} {{rdrive}}")
         lines.append(f"RDB{k} DBS DB{k} {{rdrive}}")
@@ -217,7 +217,7 @@ def main(argv=None):
                                         args.timeout))
                 print(table(timings[-1:]).splitlines()[1], flush=True)
 
-        # summary and fitted growth at each corner
+        # print the summary and the fitted growth at each corner
         print(table(timings))
         for name in args.corners.split(","):
             for label, pick in (("op", lambda t: t.op_s), ("transient", lambda t: t.tran_s)):

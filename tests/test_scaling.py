@@ -160,6 +160,6 @@ def test_one_cell_on_schematics(tmp_path, corners, spiceinit):
     netlists = [ROOT / "cells" / "bias.spice", ROOT / "cells" / "unary_cell.spice"]
     timing = run_case(1, "tt", header, netlists, tmp_path, spiceinit, 300)
 
-    # the bias bench's cell current at tt, and times inside the process's own
+    # expect the bias bench's cell current, and analysis times within the run's wall time
     assert timing.ifs_ua == pytest.approx(31.2, rel=0.01)
     assert 0 < timing.op_s + timing.tran_s <= timing.wall_s
