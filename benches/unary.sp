@@ -37,9 +37,9 @@ XDUT IOUTP IOUTN D DB VB0 VBCAS 0 unary_cell
 * Half an LSB is 1 uA on a 2 mA branch, so the default reltol is too loose.
 .options reltol=1e-5
 
-* Start TAIL and COM near their levels. From the all-zero start every npn13G2
-* is off and both nodes hang on gmin alone, and at 125 C the solver then fails
-* the transient's operating point with KLU.
+* Start VB0, TAIL and COM near their levels. From the all-zero start every
+* npn13G2 is off and TAIL and COM hang on gmin alone, and at 125 C KLU then
+* fails the transient's operating point.
 .nodeset v(vb0)=1.5 v(xdut.tail)=1.5 v(xdut.com)={vdd-1.1}
 
 .control

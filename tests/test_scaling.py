@@ -27,22 +27,16 @@ def corners():
 
 # Corner header
 
-def test_header_typical(corners):
-    header = corner_header(corners["tt"], "/kit")
-    assert "/kit/libs.tech/ngspice/models/cornerRES.lib res_typ" in header
-    assert "cornerHBT.lib hbt_typ" in header
-    assert "cornerMOSlv.lib mos_tt" in header
-    assert ".temp 27\n" in header
-    assert ".param vdd=3.3\n" in header
-    assert ".param rdrive=500\n" in header
-
-
-def test_header_slow_hot(corners):
-    header = corner_header(corners["ss_hot"], "/kit")
-    assert "cornerHBT.lib hbt_wcs" in header
-    assert "cornerDIO.lib dio_ss" in header
-    assert ".temp 125\n" in header
-    assert ".param vdd=3.0\n" in header
+@pytest.mark.parametrize("corner, expected", [
+    ("tt", ["/kit/libs.tech/ngspice/models/cornerRES.lib res_typ", "cornerHBT.lib hbt_typ",
+            "cornerMOSlv.lib mos_tt", ".temp 27\n", ".param vdd=3.3\n", ".param rdrive=500\n"]),
+    ("ss_hot", ["cornerHBT.lib hbt_wcs", "cornerDIO.lib dio_ss", ".temp 125\n",
+                ".param vdd=3.0\n"]),
+])
+def test_header(corners, corner, expected):
+    header = corner_header(corners[corner], "/kit")
+    for line in expected:
+        assert line in header
 
 
 def test_header_without_process():
