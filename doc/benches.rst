@@ -297,8 +297,9 @@ Run time
 
 One run of the ``unary_pair`` bench at ss_hot (seed 15, one thread) takes
 127 s as the decks were, 2.4 s with the node sets on Sparse, and 0.40 s on
-KLU. The last landing's CI run on 2 cores spent 1,866 s in signoff's spec
-step. Every bench sets ``num_threads=1`` in its control block, because an
+KLU. On a clean clone and 2 cores, ``.ci/run`` took 1,943 s with the last
+landing's decks, 1,866 s of it in signoff's spec check, and 223 s with the
+present ones, 146 s of it in the spec check (both on 2026-12-22). Every bench sets ``num_threads=1`` in its control block, because an
 OpenMP build of ngspice otherwise evaluates the devices on two threads.
 
 Cost of the block
