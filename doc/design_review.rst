@@ -206,7 +206,8 @@ stay on the pending list (``signoff/pending``).
        the solvers compared in *Unary cell benches*, section Solver and
        starting point. ``make scaling`` times 8 to 64 extracted cells on
        the bias block (64 cells: 2.1 s for the operating point and 244 s
-       for the transient at tt, 17 s and 248 s at ss_hot).
+       for the transient at tt, 17 s and 248 s at ss_hot, from ``make
+       scaling`` on 2026-12-22).
    * - R3-3
      - A 5 % longer rppd segment does not fit the cell, so the planted rppd
        fault would short its legs and fail for the wrong reason.

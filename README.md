@@ -66,7 +66,7 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell, against its schematic |
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
-| `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (about 15 minutes on one core; not in CI) |
+| `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
 
 The generators are in `rumgrid/cells/`, one function a primitive, and run
 inside `klayout -zz` with `KLAYOUT_PATH` pointing at the kit's KLayout
