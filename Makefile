@@ -5,16 +5,19 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/dac10_msb.toml
 GDS_DIR := build/gds
-CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile
+CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile unary_array
+PLACEMENT := designs/dac10_msb/placement.csv
+ARRAY_GDS := $(GDS_DIR)/unary_array.gds
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-TEST_STEPS := layout sequence pytest check-repeat lvs-klayout signoff
+TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-klayout signoff
 
-.PHONY: all layout sequence check-repeat pytest test signoff clean lvs-klayout sequence-plots scaling
+.PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
+  clean lvs-klayout sequence-plots scaling
 
-all: layout sequence signoff
+all: layout sequence schematic signoff
 
 layout:
 	$(KLAYOUT) -zz -rd out=$(GDS_DIR) -r scripts/make_layout.py
@@ -22,6 +25,20 @@ layout:
 # Balanced order of the 63 slots; signoff compares it with the committed copy
 sequence:
 	$(PYTHON) -m rumgrid.sequence.placement --case dac10_msb --out build/sequence/placement.csv
+
+# Array schematic from the placement; signoff compares it with the committed copy
+schematic:
+	$(PYTHON) -m rumgrid.schematic --placement $(PLACEMENT) --out build/schematic/unary_array.spice
+
+# Own checks on the array's GDS (needs make layout first)
+check-layout:
+	$(PYTHON) -m rumgrid.checks.dummy_row $(ARRAY_GDS)
+	$(PYTHON) -m rumgrid.checks.guard_ring $(ARRAY_GDS)
+	$(PYTHON) -m rumgrid.checks.labels $(ARRAY_GDS) --placement $(PLACEMENT)
+
+# Picture of the drawn array, read back from its GDS
+array-plot:
+	$(PYTHON) -m rumgrid.array_plot $(ARRAY_GDS) --out build/plots/unary_array.png
 
 # Build twice into scratch folders and compare byte for byte
 check-repeat:
@@ -56,10 +73,13 @@ LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 LVS_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LVS_TIMEOUT ?= 600
 LVS_DIR := build/lvs-klayout
+# The array's outputs are pieces that the router joins, which the kit's deck
+# takes as separate nets, so the array waits for the router.
+KIT_LVS_CELLS := $(filter-out unary_array,$(CELLS))
 
 lvs-klayout:
 	$(PYTHON) scripts/lvs_klayout.py --deck "$(LVS_DECK)" --deck-python "$(LVS_PYTHON)" \
-	  --timeout $(LVS_TIMEOUT) --gds $(GDS_DIR) --schematics cells --out $(LVS_DIR) $(CELLS)
+	  --timeout $(LVS_TIMEOUT) --gds $(GDS_DIR) --schematics cells --out $(LVS_DIR) $(KIT_LVS_CELLS)
 
 # Array and INL pictures of every sequence case, dac10_msb from its placement
 sequence-plots:

@@ -5,7 +5,7 @@ The unary cell of ``dac10_msb`` is built from two primitives, a current leg
 and a switch pair, and it abuts its neighbours on all four sides so that the
 array placer can tile it without channels. Every layout comes from
 ``make layout`` (generators in ``rumgrid/cells/``), and every schematic in
-``cells/`` is written by hand.
+``cells/`` but the array's is written by hand.
 
 ======================  ==========================================  ==============
 Cell                    Contents                                    Size (um)
@@ -17,7 +17,10 @@ Cell                    Contents                                    Size (um)
 ``switch_pair``         two npn13G2 with common emitters            16.0 x 7.11
 ``unary_cell``          six legs, cascode, switch pair              42.6 x 59.41
 ``unary_tile``          2 x 2 unary cells, abutted                  85.2 x 118.82
+``unary_array``         8 x 8 slots, dummies and guard ring         361.59 x 516.51
 ======================  ==========================================  ==============
+
+``unary_array`` is described in *Array layout*.
 
 Current leg
 -----------

@@ -50,7 +50,11 @@ stay on the pending list (``signoff/pending``).
      - high
      - An own check traces every D and DB label to the slot it drives and
        compares it with ``placement.csv``.
-     - Not built yet: the order check and its planted fault (pending).
+     - Array: ``rumgrid.checks.labels`` in ``make check-layout`` finds each
+       D<k> and DB<k> label of ``unary_array`` in the slot that
+       ``placement.csv`` gives (the labels only, no wires yet).
+       Not built yet: the order check through the switch lines and its
+       planted fault (pending).
    * - F4
      - Step II of the balanced algorithm can retry forever, because the
        margin Δxy below 1 can never be met on the 6-bit grid.
@@ -70,7 +74,8 @@ stay on the pending list (``signoff/pending``).
        hole.
      - Sequence: ``designs/dac10_msb/placement.csv`` is generated with slot
        (3, 4) as a hole, and the tests of *Switching sequences* run on it.
-       Not built yet: the placer (pending).
+       Array: ``unary_array`` holds the binary bank in that slot, which
+       ``rumgrid.checks.labels`` holds to the placement.
    * - F6
      - The 1.1 × bound test and the swap fault cannot fail cleanly: the exact
        bound raises on 256 sources, floats defeat the count method, and a

@@ -14,6 +14,7 @@ from rumgrid.cells.current_cell import current_cell
 from rumgrid.cells.switch_pair import switch_pair
 from rumgrid.cells.unary_cell import unary_cell
 from rumgrid.cells.unary_tile import unary_tile
+from rumgrid.place import area_report, unary_array
 
 GENERATORS = {
     "bias_mirror": bias_mirror,
@@ -24,6 +25,7 @@ GENERATORS = {
     "bias": bias,
     "binary_bank": binary_bank,
     "bank_tile": bank_tile,
+    "unary_array": unary_array,
 }
 
 out = globals().get("out", "build/gds")
@@ -31,11 +33,15 @@ only = globals().get("only", "")
 os.makedirs(out, exist_ok=True)
 # Build every cell in order and write the chosen ones. The kit's PCell cache
 # sets the order of layer records, so a cell built alone differs in bytes.
+built = {}
 for name, generator in GENERATORS.items():
     layout = draw.new_layout()
     cell = generator(layout)
+    built[name] = layout
     if only and name not in only.split(","):
         continue
     path = os.path.join(out, f"{name}.gds")
     draw.write_gds(layout, cell, path)
     print(f"wrote {path}")
+    if name == "unary_array":
+        print("\n".join(area_report(cell, built["bias"].cell("bias"))))

@@ -35,13 +35,19 @@ def switch_pair(cell):
              HALF_WIDTH, ring_bottom + npn.RING_WIDTH, "AVSS")
 
 
-def label_switches(cell, x, y, suffix=""):
-    """Label D, DB, IOUTP and IOUTN at the outer ends of a pair placed at (x, y)."""
+def label_switches(cell, x, y, suffix="", outputs=None):
+    """Label D, DB, IOUTP and IOUTN at the outer ends of a pair placed at (x, y).
+
+    `suffix` goes on every name, or only on D and DB when `outputs` gives the
+    outputs' own suffix.
+    """
+    if outputs is None:
+        outputs = suffix
     edge = 0.5
     left, right = x - HALF_WIDTH, x + HALF_WIDTH
     base = (y + npn.BASE_BAR[1], y + npn.BASE_BAR[3])
     collector = (y + npn.COLLECTOR_BAR[1], y + npn.COLLECTOR_BAR[3])
     draw.pin(cell, "Metal1", left, base[0], left + edge, base[1], "D" + suffix)
     draw.pin(cell, "Metal1", right - edge, base[0], right, base[1], "DB" + suffix)
-    draw.pin(cell, "Metal1", left, collector[0], left + edge, collector[1], "IOUTP" + suffix)
-    draw.pin(cell, "Metal1", right - edge, collector[0], right, collector[1], "IOUTN" + suffix)
+    draw.pin(cell, "Metal1", left, collector[0], left + edge, collector[1], "IOUTP" + outputs)
+    draw.pin(cell, "Metal1", right - edge, collector[0], right, collector[1], "IOUTN" + outputs)

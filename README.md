@@ -15,7 +15,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and the switching order from source and runs `signoff run signoff/dac10_msb.toml`, printing its verdict |
-| `make test` | builds the layouts and the switching order, runs pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck on every cell, and runs `signoff run` |
+| `make test` | builds the layouts, the switching order and the array schematic, runs the layout checks and pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck on every cell but the array, and runs `signoff run` |
 
 `.ci/run` installs what the tests use, runs `make test`, and prints the
 pending list and the time of each step and of each signoff check.
@@ -37,7 +37,7 @@ The project needs these on PATH, and the IHP SG13G2 kit in
 | ngspice | 45 | benches, on its KLU solver |
 | Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS inside `signoff` |
 | Python | 3.11, with NumPy and the `klayout` module | the library and its tests |
-| matplotlib | 3.11 | `make sequence-plots` |
+| matplotlib | 3.11 | `make sequence-plots` and `make array-plot` |
 
 `.ci/run` installs pytest, matplotlib and the `rumgrid` package itself with
 pip, and `make` and `diffutils` with apt-get where they are missing.
@@ -63,15 +63,20 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 |---|---|
 | `make layout` | `build/gds/CELL.gds` for every cell below |
 | `make check-repeat` | builds twice and compares the GDS byte for byte |
-| `make lvs-klayout` | the kit's KLayout LVS deck on each cell, against its schematic |
+| `make schematic` | `build/schematic/unary_array.spice` from the placement; signoff holds the committed `cells/unary_array.spice` equal to it |
+| `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS |
+| `make array-plot` | `build/plots/unary_array.png`, the array read back from its GDS |
+| `make lvs-klayout` | the kit's KLayout LVS deck on each cell but the array, against its schematic |
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
 
-The generators are in `rumgrid/cells/`, one function a primitive, and run
-inside `klayout -zz` with `KLAYOUT_PATH` pointing at the kit's KLayout
-folder, since the SG13_dev PCells are loaded from there. The schematics are
-SPICE, written by hand, in `cells/`.
+The generators are in `rumgrid/cells/`, one function a primitive, and the
+array placer is `rumgrid/place.py`. They run inside `klayout -zz` with
+`KLAYOUT_PATH` pointing at the kit's KLayout folder, since the SG13_dev
+PCells are loaded from there. The schematics are SPICE in `cells/`, written
+by hand except `unary_array.spice`, which `rumgrid.schematic` generates from
+the placement.
 
 ## Cells
 
@@ -85,6 +90,7 @@ SPICE, written by hand, in `cells/`.
 | `bank_tile` | the eight unary cells' ports with suffixes 0 to 7, the bank's with suffix 8, VB0, VBCAS, AVSS | 3 × 3 slots with the bank in the centre, abutted |
 | `bias_mirror` | G, P, AVSS | sg13_lv_nmos mirror 1:2, interdigitated with a dummy at each end |
 | `bias` | IREF, VB0, VBCAS, AVDD, AVSS | replica of one unary cell's legs, VB0 and VBCAS followers, LV NMOS pull-down and a MIM loop capacitor |
+| `unary_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | the 8 × 8 grid in switching order with the bank at row 3, column 4, a ring of dummies and a ptap guard ring; 361.59 × 516.51 µm; its outputs are pieces that the router joins |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
@@ -92,5 +98,7 @@ sigma whatever its size, and one device a leg left the cell's spread above
 the 0.15 % budget at 125 C.
 The layouts are described in *Cell layouts*, the benches of the unary cell
 and their results in *Unary cell benches*, the bias block and the binary
-bank, their hand calculation and results in *Bias block and binary bank*, and the review findings and what
-covers them in *Design review*, all under `doc/`.
+bank, their hand calculation and results in *Bias block and binary bank*,
+the array's placement, dummies, guard ring and checks in *Array layout*, and
+the review findings and what covers them in *Design review*, all under
+`doc/`.
