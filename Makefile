@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/dac10_msb.toml
 GDS_DIR := build/gds
-CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile unary_array
+CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile decoupling unary_array
 PLACEMENT := designs/dac10_msb/placement.csv
 ARRAY_GDS := $(GDS_DIR)/unary_array.gds
 
@@ -15,7 +15,7 @@ export PDK := ihp-sg13g2
 TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-klayout signoff
 
 .PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
-  clean lvs-klayout sequence-plots scaling
+  clean lvs-klayout sequence-plots scaling settle-study
 
 all: layout sequence schematic signoff
 
@@ -93,3 +93,16 @@ SCALING_CORNERS ?= tt,ss_hot
 scaling: layout
 	$(SIGNOFF) extract $(CONFIG) unary_cell bias
 	$(PYTHON) scripts/scaling.py --cells $(SCALING_CELLS) --corners $(SCALING_CORNERS) --out build/scaling
+
+# Full-scale settling of the array bench at every corner and load, with and
+# without the drawn decoupling, and the COM and VBCAS cross-check at tt;
+# outside CI
+SETTLE_DECOUPLING ?= none,cell
+SETTLE_JOBS ?= 2
+
+settle-study: layout
+	$(SIGNOFF) extract $(CONFIG) bias unary_cell binary_bank decoupling
+	$(PYTHON) -m scripts.settle_study --decoupling $(SETTLE_DECOUPLING) --jobs $(SETTLE_JOBS) \
+	  --out build/settle_study
+	$(PYTHON) -m scripts.settle_study --corners tt --loads 12.5 --decoupling cell --probe \
+	  --jobs 1 --out build/settle_study/probe

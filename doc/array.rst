@@ -103,12 +103,13 @@ Item                                         Area
 Array with dummies and ring                  361.59 x 516.51 um, 186,765 um2
 64 slots alone                               340.8 x 475.28 um, 161,975 um2
 Bias block                                   3,216 um2
-MIM for VB0 and VBCAS, about 10 pF each      13,333 um2 at 1.5 fF/um2
-Block estimate                               203,314 um2 (0.203 mm2)
+Decoupling of VB0 and VBCAS, 9.96 pF each    48.2 x 289.5 um, 13,954 um2
+Block estimate                               203,935 um2 (0.204 mm2)
 ===========================================  ==================================
 
-The estimate leaves about 97,000 um2 of the 0.3 mm2 limit for the space
-between the bias and the array, the pins and the decoupling's final size.
+The estimate leaves about 96,000 um2 of the 0.3 mm2 limit for the space
+between the bias and the array and for the pins. *Full-scale settling and
+decoupling* says where the capacitors sit.
 Full-size dummy slots would have made the array alone 0.253 mm2.
 
 Layout checks

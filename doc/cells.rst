@@ -14,6 +14,7 @@ Cell                    Contents                                    Size (um)
 ``bias``                replica legs, followers, mirror, MIM        54.42 x 59.1
 ``binary_bank``         four binary LSB cells and a dummy leg       42.6 x 59.41
 ``current_cell``        one leg: three npn13G2 over one rppd chain  7.1 x 52.1
+``decoupling``          three cmim plates on each of VB0, VBCAS     48.2 x 289.5
 ``switch_pair``         two npn13G2 with common emitters            16.0 x 7.11
 ``unary_cell``          six legs, cascode, switch pair              42.6 x 59.41
 ``unary_tile``          2 x 2 unary cells, abutted                  85.2 x 118.82

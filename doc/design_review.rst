@@ -160,10 +160,12 @@ stay on the pending list (``signoff/pending``).
        floorplan. The cell's VBCAS rail runs above the switch pair, away from
        the D and DB rails.
      - The bias block is drawn. VB0 is driven through about 2.2 kohm (QF0
-       and RISO) and VBCAS through about 0.8 kohm (QFB) at tt. Not built
-       yet: the decoupling and the full-scale settling bench with 63 cells
-       (pending). The cell's ``unary_settle`` row holds VBCAS from an ideal
-       source and cannot see this.
+       and RISO) and VBCAS through about 0.8 kohm (QFB) at tt. The
+       ``array_settle`` bench steps 63 cells and the bank at once on the
+       extracted bias block and the drawn ``decoupling`` (9.96 pF on each
+       node), and its row ``array_settle`` holds both edges to 1.5 ns at
+       five corners and both loads (*Full-scale settling and decoupling*).
+       The block's ``settle`` row is not built yet (pending).
    * - F14
      - The block's extraction is capacitance-only by default, so trunk and
        rail IR drop never reach the INL figure, and a cell moves about 0.12 %

@@ -25,9 +25,6 @@ GUARD_PITCH = CNT_A + CNT_B
 # Activ of the ring to the dummies' outline
 GUARD_SPACE = 1.0
 
-# block estimate: VB0 and VBCAS decoupling of about 10 pF each, cmim
-DECOUPLING_PF = 20.0
-MIM_FF_PER_UM2 = 1.5
 BLOCK_LIMIT_MM2 = 0.3
 
 
@@ -194,16 +191,16 @@ def tie_dummies(cell, inner):
             shapes.insert(stub)
 
 
-def area_report(array, bias):
+def area_report(array, bias, decoupling):
     """Lines giving the array's size and area, and the block's estimate against its limit."""
     box = array.dbbox()
     area = box.width() * box.height()
-    bias_box = outline(bias)
-    bias_area = bias_box.width() * bias_box.height()
-    mim_area = DECOUPLING_PF * 1000 / MIM_FF_PER_UM2
-    block = area + bias_area + mim_area
+    parts = {"bias": outline(bias), "decoupling": outline(decoupling)}
+    areas = {name: part.width() * part.height() for name, part in parts.items()}
+    block = area + sum(areas.values())
     return [
         f"unary_array: {box.width():.2f} x {box.height():.2f} um, {area:,.0f} um2",
-        f"block estimate: array {area:,.0f} + bias {bias_area:,.0f} + {DECOUPLING_PF:g} pF of MIM "
-        f"{mim_area:,.0f} = {block:,.0f} um2 ({block / 1e6:.3f} mm2) against {BLOCK_LIMIT_MM2} mm2",
+        f"block estimate: array {area:,.0f} + bias {areas['bias']:,.0f} + decoupling "
+        f"{areas['decoupling']:,.0f} = {block:,.0f} um2 ({block / 1e6:.3f} mm2) against "
+        f"{BLOCK_LIMIT_MM2} mm2",
     ]

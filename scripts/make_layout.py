@@ -11,6 +11,7 @@ from rumgrid.cells.bias import bias
 from rumgrid.cells.bias_mirror import bias_mirror
 from rumgrid.cells.binary_bank import binary_bank
 from rumgrid.cells.current_cell import current_cell
+from rumgrid.cells.decoupling import decoupling
 from rumgrid.cells.switch_pair import switch_pair
 from rumgrid.cells.unary_cell import unary_cell
 from rumgrid.cells.unary_tile import unary_tile
@@ -25,6 +26,7 @@ GENERATORS = {
     "bias": bias,
     "binary_bank": binary_bank,
     "bank_tile": bank_tile,
+    "decoupling": decoupling,
     "unary_array": unary_array,
 }
 
@@ -44,4 +46,5 @@ for name, generator in GENERATORS.items():
     draw.write_gds(layout, cell, path)
     print(f"wrote {path}")
     if name == "unary_array":
-        print("\n".join(area_report(cell, built["bias"].cell("bias"))))
+        print("\n".join(area_report(cell, built["bias"].cell("bias"),
+                                    built["decoupling"].cell("decoupling"))))

@@ -5,34 +5,17 @@ from fractions import Fraction
 
 import numpy as np
 
-from rumgrid.measure import ArgumentParser, MeasureError
+from rumgrid.measure import ArgumentParser, MeasureError, window
 from rumgrid.measure.rawfile import read_raw
 
 
 def settling_time(t, y, start, initial, final, fraction=1 / 32, end=None):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape or len(t) < 2:
-        raise MeasureError(f"time and signal must be equal 1-D arrays of 2 or more points, "
-                           f"got {t.shape} and {y.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasureError("time or signal holds a non-finite value")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError("time is not increasing")
     if not 0 < fraction < 1:
         raise MeasureError(f"band fraction {fraction} is not between 0 and 1")
     if final == initial:
         raise MeasureError(f"final value equals initial value ({final}); no step to settle")
-    if end is None:
-        end = t[-1]
-    if not t[0] <= start < end <= t[-1]:
-        raise MeasureError(f"window {start:g} s to {end:g} s is not inside the record "
-                           f"{t[0]:g} s to {t[-1]:g} s")
-
-    # Cut the window, with interpolated samples at both ends
-    inside = (t > start) & (t < end)
-    times = np.concatenate(([start], t[inside], [end]))
-    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
+    times, values = window(t, y, start, end)
+    end = times[-1]
 
     band = fraction * abs(final - initial)
     outside = np.abs(values - final) > band

@@ -70,6 +70,7 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
+| `make settle-study` | the array's full-scale settling at every corner and load with and without the decoupling, and the hand cross-check of the common-node dip and the VBCAS charge (not in CI) |
 
 The generators are in `rumgrid/cells/`, one function a primitive, and the
 array placer is `rumgrid/place.py`. They run inside `klayout -zz` with
@@ -90,6 +91,7 @@ the placement.
 | `bank_tile` | the eight unary cells' ports with suffixes 0 to 7, the bank's with suffix 8, VB0, VBCAS, AVSS | 3 × 3 slots with the bank in the centre, abutted |
 | `bias_mirror` | G, P, AVSS | sg13_lv_nmos mirror 1:2, interdigitated with a dummy at each end |
 | `bias` | IREF, VB0, VBCAS, AVDD, AVSS | replica of one unary cell's legs, VB0 and VBCAS followers, LV NMOS pull-down and a MIM loop capacitor |
+| `decoupling` | VB0, VBCAS, AVSS | three 47 × 47 µm cmim plates from each of VB0 and VBCAS to AVSS, 9.96 pF a node; 48.2 × 289.5 µm |
 | `unary_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | the 8 × 8 grid in switching order with the bank at row 3, column 4, a ring of dummies and a ptap guard ring; 361.59 × 516.51 µm; its outputs are pieces that the router joins |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
@@ -99,6 +101,8 @@ the 0.15 % budget at 125 C.
 The layouts are described in *Cell layouts*, the benches of the unary cell
 and their results in *Unary cell benches*, the bias block and the binary
 bank, their hand calculation and results in *Bias block and binary bank*,
-the array's placement, dummies, guard ring and checks in *Array layout*, and
+the array's placement, dummies, guard ring and checks in *Array layout*, the
+full-scale settling of the array and its decoupling in *Full-scale settling
+and decoupling*, and
 the review findings and what covers them in *Design review*, all under
 `doc/`.
