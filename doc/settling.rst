@@ -35,7 +35,7 @@ pending list until the block is drawn.
 
 Sources controlled by the current in a 0 V sense source failed KLU's
 operating point at ff_hot in every gmin and source stepping that ngspice
-tried, and Sparse took 2.5 to 7 minutes a run. With voltage control KLU
+tried, and Sparse took 2.7 minutes a run at tt and over 6 at ss_hot. With voltage control KLU
 converges at every corner, provided VB0 starts low: it sits at 1.25 V at
 ff_hot, and a ``.nodeset`` above about 1.35 V fails there, so the bench
 starts it at 1.3 V. A run then takes 13 to 20 s on one core.
@@ -122,7 +122,24 @@ slowest case with the decoupling is ss_hot at 25 ohm, 0.273 ns.
 Lumped against drawn cells
 --------------------------
 
-LUMPED_TABLE
+At tt and 12.5 ohm, 63 drawn cells, each on its own drivers, in place of
+the one cell and its 62 copies (``python -m scripts.settle_study --corners
+tt --loads 12.5 --decoupling none,cell --form cells``, 2026-12-22):
+
+==================  ===============  ===============  ==========  =========
+Decoupling          Lumped           63 drawn cells   Full scale  Run (s)
+                    rise/fall (ns)   rise/fall (ns)   (mA)        drawn
+==================  ===============  ===============  ==========  =========
+none                0.672 / 0.647    0.672 / 0.647    1.9951      500
+drawn, 9.96 pF      0.229 / 0.230    0.229 / 0.230    1.9951      491
+==================  ===============  ===============  ==========  =========
+
+They agree in every printed digit, as they should: 63 identical cells on
+the same nodes are one cell and 62 exact copies. The comparison holds the
+lumped form's gain and sense, not the wiring between cells. A run of the
+extracted ``unary_array`` in its place, which carries that wiring (40,751
+coupling capacitors), had not finished after 45 minutes at tt and was
+stopped; the routed block's rails come with the router.
 
 Common node and VBCAS charge
 ----------------------------
@@ -164,6 +181,5 @@ Running it
 ``make settle-study`` extracts the bias block, the unary cell, the bank and
 the decoupling, runs the bench at every corner and load with and without the
 decoupling, two runs at a time, and then the cross-check at tt. It takes
-about 25 minutes on two cores and is not part of CI. ``--form cells`` runs
-63 drawn cells in place of the lumped form, on KLU, at about 9 minutes a
-run at tt.
+about 5 minutes on two cores and is not part of CI. ``--form cells`` runs
+63 drawn cells in place of the lumped form at about 8 minutes a run at tt.
