@@ -5,17 +5,19 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 CONFIG := signoff/dac10_msb.toml
 GDS_DIR := build/gds
-CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile decoupling unary_array
+CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile decoupling \
+  unary_array routed_tile routed_array
 PLACEMENT := designs/dac10_msb/placement.csv
 ARRAY_GDS := $(GDS_DIR)/unary_array.gds
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
 
-TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-klayout signoff
+TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-klayout signoff \
+  avss-spread
 
 .PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
-  clean lvs-klayout sequence-plots scaling settle-study
+  clean lvs-klayout sequence-plots scaling settle-study avss-spread
 
 all: layout sequence schematic signoff
 
@@ -29,16 +31,20 @@ sequence:
 # Array schematic from the placement; signoff compares it with the committed copy
 schematic:
 	$(PYTHON) -m rumgrid.schematic --placement $(PLACEMENT) --out build/schematic/unary_array.spice
+	$(PYTHON) -m rumgrid.schematic --placement $(PLACEMENT) --out build/schematic/routed_array.spice \
+	  --name routed_array --dummies
 
 # Own checks on the array's GDS (needs make layout first)
 check-layout:
 	$(PYTHON) -m rumgrid.checks.dummy_row $(ARRAY_GDS)
 	$(PYTHON) -m rumgrid.checks.guard_ring $(ARRAY_GDS)
 	$(PYTHON) -m rumgrid.checks.labels $(ARRAY_GDS) --placement $(PLACEMENT)
+	$(PYTHON) -m rumgrid.checks.tree_resistance $(GDS_DIR)/routed_array.gds --report build/route/trunks.csv
 
-# Picture of the drawn array, read back from its GDS
+# Pictures of the drawn array and of the routed one, read back from their GDS
 array-plot:
 	$(PYTHON) -m rumgrid.array_plot $(ARRAY_GDS) --out build/plots/unary_array.png
+	$(PYTHON) -m rumgrid.array_plot $(GDS_DIR)/routed_array.gds --out build/plots/routed_array.png
 
 # Build twice into scratch folders and compare byte for byte
 check-repeat:
@@ -57,6 +63,18 @@ pytest:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# AVSS potential of every unary cell of the routed array, from the netlist and
+# the piece locations that signoff's rc extraction left (needs make signoff).
+# Every TopMetal1 band is held at 0 V at its tie stacks; the bank and its
+# diode leg draw their own currents and are not counted.
+SIGNOFF_WORK := build/signoff/dac10_msb
+avss-spread:
+	$(PYTHON) -m rumgrid.measure.avss $(SIGNOFF_WORK)/netlists/routed_array.spice \
+	  --nodes $(SIGNOFF_WORK)/cells/routed_array/rc/flat.res.ext \
+	  --held-near $(GDS_DIR)/routed_array.gds --spread-of 'x[0-9]+_tail' \
+	  --current-of 'xbank_t0+xbank_t1+xbank_t2+xbank_t3=29.325e-6' --current-of vb0=5.213e-6 \
+	  --max 0.5
+
 # Run the steps in order and print the time of each
 test:
 	@for step in $(TEST_STEPS); do \
@@ -73,8 +91,8 @@ LVS_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 LVS_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 LVS_TIMEOUT ?= 600
 LVS_DIR := build/lvs-klayout
-# The array's outputs are pieces that the router joins, which the kit's deck
-# takes as separate nets, so the array waits for the router.
+# The placed array's outputs are pieces that the router joins, which the kit's
+# deck takes as separate nets; the routed array stands for it there.
 KIT_LVS_CELLS := $(filter-out unary_array,$(CELLS))
 
 lvs-klayout:

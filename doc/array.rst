@@ -152,4 +152,6 @@ Sign-off
 ``unary_array`` is a cell of ``signoff/dac10_msb.toml``. It is clean in
 signoff's drc, lvs and pex. The kit's KLayout LVS deck is not run on it
 (``make lvs-klayout`` leaves it out), because the deck takes the output
-pieces as separate nets, and the routed array will take its place there.
+pieces as separate nets. ``routed_array`` (*Routing*) takes its place
+there, with the dummies listed in its schematic, because that deck keeps
+shorted devices where signoff's lvs drops them.

@@ -199,7 +199,12 @@ stay on the pending list (``signoff/pending``).
      - The trunk report is checked against KLayout's own resistance
        extractor, and the block's documents bound the missing resistance by
        hand.
-     - Not built yet: the router and its report (pending).
+     - ``rumgrid.checks.tree_resistance`` in ``make check-layout`` extracts
+       both trees of ``routed_array`` with ``klayout.pex`` and holds the
+       nearest, the farthest and the bank's leaf to ``trunks.csv`` within
+       10 % (within 0.4 % on 2026-12-22). *Routing* bounds what the trees'
+       missing resistance changes. The switch lines are not built yet
+       (pending).
    * - R3-2
      - ngspice's default solver fills in the rppd chains' matrix, so a
        64-cell block would take hours for each operating point, and with
@@ -228,11 +233,19 @@ stay on the pending list (``signoff/pending``).
      - medium
      - AVSS leaves the ring on both sides, or the ring carries a TopMetal1
        band of at least 15 um.
-     - Not built yet: the router and the linearity bench (pending).
+     - ``routed_array`` carries a 20 um TopMetal1 band over every row of
+       slots, tied to each slot's AVSS strap and pinned at both side edges,
+       so no ring carries the current round the array. ``make
+       avss-spread`` solves signoff's rc netlist of ``routed_array``: the
+       63 cells spread over 0.111 mV against 0.5 mV (2026-12-22, *Routing*).
+       The linearity bench's own row is not built yet (pending).
    * - R3-5
      - IOUTP and IOUTN lie at the same height in a cell, so H-trees offset
        only in x overlap on TopMetal1.
      - medium
      - Every IOUTN leaf takes the same jog of at least 3.5 um in y, and the
        IOUTN tree is the IOUTP tree moved in x and y.
-     - Not built yet: the router (pending).
+     - The IOUTN tree is the IOUTP tree moved 15.5 um in x and 4.0 um in y.
+       ``routed_tile`` (2 x 2 cells, both trees) and ``routed_array`` are
+       clean in signoff's drc and lvs and match on the kit's KLayout LVS
+       deck (``make lvs-klayout``).

@@ -18,7 +18,10 @@ DUMMY_PREFIX = "dummy_"
 ARRAY_INCHES = 9.0
 MARGIN_INCHES = (0.9, 0.7, 0.3, 0.6)
 
-COLOURS = {"slot": "#dce9f5", "bank": "0.85", "dummy": "0.6", "ring": "#4d9a55"}
+COLOURS = {"slot": "#dce9f5", "bank": "0.85", "dummy": "0.6", "ring": "#4d9a55",
+           "TopMetal1": "#c0392b", "TopMetal2": "#2c5aa0"}
+# the router's wiring drawn in the top cell itself
+TREE_LAYERS = {"TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 
 
 def dummy_boxes(top):
@@ -99,7 +102,8 @@ def draw(gds_path, out, cell_name=None):
         axes.add_patch(_rectangle(box, dbu, facecolor=COLOURS["dummy"], edgecolor="0.35",
                                   linewidth=0.4, alpha=0.6))
 
-    # Draw each slot with its sequence number
+    # Draw each slot with its sequence number above the wiring
+    wiring = {name: gds.region(top, layer, recursive=False) for name, layer in TREE_LAYERS.items()}
     slot_width = min(slot.box.width() for slot in slots) * dbu * scale * 72
     font = min(12.0, slot_width / 4)
     banks = 0
@@ -113,12 +117,18 @@ def draw(gds_path, out, cell_name=None):
                                       hatch="//", linewidth=0.6))
             text = "bank" if not found else "bank\n" + ",".join(map(str, sorted(found)))
             axes.text(x, y, text, ha="center", va="center", fontsize=font,
-                      backgroundcolor=COLOURS["bank"])
+                      backgroundcolor=COLOURS["bank"], zorder=5)
             continue
         axes.add_patch(_rectangle(slot.box, dbu, facecolor=COLOURS["slot"], edgecolor="0.2",
                                   linewidth=0.6))
         text = ",".join(map(str, sorted(found))) or "?"
-        axes.text(x, y, text, ha="center", va="center", fontsize=font)
+        axes.text(x, y, text, ha="center", va="center", fontsize=font, zorder=5)
+
+    # Lay the trees and AVSS bands over the slots
+    for name, region in wiring.items():
+        for polygon in region.each():
+            axes.add_patch(PathPatch(_outline_path(polygon, dbu), facecolor=COLOURS[name],
+                                     edgecolor="none", alpha=0.55))
 
     # Label axes and title, with a key
     pad = 0.01 * max(width, height)
@@ -132,14 +142,17 @@ def draw(gds_path, out, cell_name=None):
            Patch(facecolor=COLOURS["bank"], edgecolor="0.2", hatch="//", label="bank"),
            Patch(facecolor=COLOURS["dummy"], edgecolor="0.35", alpha=0.6, label="dummy"),
            Patch(facecolor=COLOURS["ring"], label="guard ring")]
-    figure.legend(handles=key, loc="lower center", ncol=4, frameon=False, fontsize=8)
+    key += [Patch(facecolor=COLOURS[name], alpha=0.55, label=name)
+            for name, region in wiring.items() if not region.is_empty()]
+    figure.legend(handles=key, loc="lower center", ncol=len(key), frameon=False, fontsize=8)
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)
     ring_text = "guard ring found" if not ring.is_empty() else "no guard ring"
+    shapes = ", ".join(f"{region.count()} {name} shapes" for name, region in wiring.items())
     print(f"{PROGRAM}: {len(slots)} slots ({len(slots) - banks} unary, {banks} bank), "
-          f"{len(dummies)} dummies, {ring_text}, {width:.2f} x {height:.2f} um, "
+          f"{len(dummies)} dummies, {ring_text}, {shapes}, {width:.2f} x {height:.2f} um, "
           f"{area:.4f} mm2", flush=True)
     print(f"{PROGRAM}: wrote {out}", flush=True)
     return out

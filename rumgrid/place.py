@@ -71,6 +71,17 @@ def read_placement(path):
 
 @draw.once
 def unary_array(cell, placement=PLACEMENT):
+    draw_array(cell, placement)
+    draw.box(cell, "prBoundary", *box_corners(cell.dbbox()))
+
+
+def draw_array(cell, placement=PLACEMENT, outputs=True):
+    """Draw the slots in switching order, the dummies and the guard ring.
+
+    Returns the rows, columns, holes and order read from the placement.
+    Without `outputs` the cells' IOUTP and IOUTN are left unlabelled, for a
+    level above that joins them.
+    """
     layout = cell.layout()
     unit = unary_cell(layout)
     bank = binary_bank(layout)
@@ -86,13 +97,14 @@ def unary_array(cell, placement=PLACEMENT):
     for sequence, (row, column) in sorted(order.items()):
         x, y = origin(row, column)
         draw.place(cell, unit, x, y)
-        label_switches(cell, x + SWITCH_X, y + UPPER, str(sequence), outputs="")
+        label_switches(cell, x + SWITCH_X, y + UPPER, str(sequence),
+                       outputs="" if outputs else None, label_outputs=outputs)
 
     # bank in the hole
     for row, column in holes:
         x, y = origin(row, column)
         draw.place(cell, bank, x, y)
-        label_bank(cell, x, y)
+        label_bank(cell, x, y, label_outputs=outputs)
     label_shared_nets(cell, slot)
 
     # one ring of dummy pieces
@@ -105,7 +117,7 @@ def unary_array(cell, placement=PLACEMENT):
     inner = cell.dbbox()
     guard_ring(cell, inner.enlarged(GUARD_SPACE, GUARD_SPACE))
     tie_dummies(cell, inner)
-    draw.box(cell, "prBoundary", *box_corners(cell.dbbox()))
+    return rows, columns, holes, order
 
 
 def beside(count, step):

@@ -16,6 +16,7 @@ from rumgrid.cells.switch_pair import switch_pair
 from rumgrid.cells.unary_cell import unary_cell
 from rumgrid.cells.unary_tile import unary_tile
 from rumgrid.place import area_report, unary_array
+from rumgrid.route import REPORTS, routed_array, routed_tile
 
 GENERATORS = {
     "bias_mirror": bias_mirror,
@@ -28,9 +29,12 @@ GENERATORS = {
     "bank_tile": bank_tile,
     "decoupling": decoupling,
     "unary_array": unary_array,
+    "routed_tile": routed_tile,
+    "routed_array": routed_array,
 }
 
 out = globals().get("out", "build/gds")
+trunks = globals().get("trunks", "build/route/trunks.csv")
 only = globals().get("only", "")
 os.makedirs(out, exist_ok=True)
 # Build every cell in order and write the chosen ones. The kit's PCell cache
@@ -45,6 +49,11 @@ for name, generator in GENERATORS.items():
     path = os.path.join(out, f"{name}.gds")
     draw.write_gds(layout, cell, path)
     print(f"wrote {path}")
+    if name == "routed_array":
+        os.makedirs(os.path.dirname(trunks), exist_ok=True)
+        with open(trunks, "w") as handle:
+            handle.write(REPORTS[name])
+        print(f"wrote {trunks}")
     if name == "unary_array":
         print("\n".join(area_report(cell, built["bias"].cell("bias"),
                                     built["decoupling"].cell("decoupling"))))

@@ -328,7 +328,7 @@ def draw_resistors(cell, slot_bottom):
                      lane_x + EMITTER_HALF, top)
 
 
-def label_bank(cell, x, y, suffix=""):
+def label_bank(cell, x, y, suffix="", label_outputs=True):
     """Label the bases and outputs of a bank placed at (x, y); `suffix` goes on IOUTP and IOUTN."""
     edge = 0.5
     for bit, (row_y, place) in PAIRS.items():
@@ -337,6 +337,8 @@ def label_bank(cell, x, y, suffix=""):
         base = bar(y + row_y, npn.BASE_BAR)
         draw.pin(cell, "Metal1", left, base[0], left + edge, base[1], f"B{bit}")
         draw.pin(cell, "Metal1", right - edge, base[0], right, base[1], f"BB{bit}")
+    if not label_outputs:
+        return
     row_y = UPPER - npn.ROW_HEIGHT
     collector = bar(y + row_y, npn.COLLECTOR_BAR)
     left = x + PAIR_X[0] - HALF_WIDTH

@@ -35,11 +35,11 @@ def switch_pair(cell):
              HALF_WIDTH, ring_bottom + npn.RING_WIDTH, "AVSS")
 
 
-def label_switches(cell, x, y, suffix="", outputs=None):
+def label_switches(cell, x, y, suffix="", outputs=None, label_outputs=True):
     """Label D, DB, IOUTP and IOUTN at the outer ends of a pair placed at (x, y).
 
     `suffix` goes on every name, or only on D and DB when `outputs` gives the
-    outputs' own suffix.
+    outputs' own suffix. Without `label_outputs` only D and DB are labelled.
     """
     if outputs is None:
         outputs = suffix
@@ -49,5 +49,7 @@ def label_switches(cell, x, y, suffix="", outputs=None):
     collector = (y + npn.COLLECTOR_BAR[1], y + npn.COLLECTOR_BAR[3])
     draw.pin(cell, "Metal1", left, base[0], left + edge, base[1], "D" + suffix)
     draw.pin(cell, "Metal1", right - edge, base[0], right, base[1], "DB" + suffix)
+    if not label_outputs:
+        return
     draw.pin(cell, "Metal1", left, collector[0], left + edge, collector[1], "IOUTP" + outputs)
     draw.pin(cell, "Metal1", right - edge, collector[0], right, collector[1], "IOUTN" + outputs)

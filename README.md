@@ -15,7 +15,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and the switching order from source and runs `signoff run signoff/dac10_msb.toml`, printing its verdict |
-| `make test` | builds the layouts, the switching order and the array schematic, runs the layout checks and pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck on every cell but the array, and runs `signoff run` |
+| `make test` | builds the layouts, the switching order and the array schematics, runs the layout checks and pytest, checks that `make layout` gives the same GDS twice, runs the kit's KLayout LVS deck, and runs `signoff run` |
 
 `.ci/run` installs what the tests use, runs `make test`, and prints the
 pending list and the time of each step and of each signoff check.
@@ -61,12 +61,12 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 
 | Make target | Output |
 |---|---|
-| `make layout` | `build/gds/CELL.gds` for every cell below |
+| `make layout` | `build/gds/CELL.gds` for every cell below, and `build/route/trunks.csv`, the router's report; signoff holds the committed `designs/dac10_msb/trunks.csv` equal to it |
 | `make check-repeat` | builds twice and compares the GDS byte for byte |
 | `make schematic` | `build/schematic/unary_array.spice` from the placement; signoff holds the committed `cells/unary_array.spice` equal to it |
-| `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS |
-| `make array-plot` | `build/plots/unary_array.png`, the array read back from its GDS |
-| `make lvs-klayout` | the kit's KLayout LVS deck on each cell but the array, against its schematic |
+| `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS, and the trees' resistance against `trunks.csv` |
+| `make array-plot` | `build/plots/unary_array.png` and `routed_array.png`, the arrays read back from their GDS, with the trees |
+| `make lvs-klayout` | the kit's KLayout LVS deck on each cell against its schematic, except `unary_array`, whose outputs are joined only in `routed_array` |
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
@@ -93,6 +93,8 @@ the placement.
 | `bias` | IREF, VB0, VBCAS, AVDD, AVSS | replica of one unary cell's legs, VB0 and VBCAS followers, LV NMOS pull-down and a MIM loop capacitor |
 | `decoupling` | VB0, VBCAS, AVSS | three 47 × 47 µm cmim plates from each of VB0 and VBCAS to AVSS, 9.96 pF a node; 48.2 × 289.5 µm |
 | `unary_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | the 8 × 8 grid in switching order with the bank at row 3, column 4, a ring of dummies and a ptap guard ring; 361.59 × 516.51 µm; its outputs are pieces that the router joins |
+| `routed_tile` | IOUTP, IOUTN, D0 to D3, DB0 to DB3, VB0, VBCAS, AVSS | 2 × 2 unary cells with both output trees and the AVSS bands, the router's first test |
+| `routed_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | `unary_array` with its IOUTP and IOUTN H-trees (TopMetal1 in x, TopMetal2 in y) to pins on the bottom edge and a TopMetal1 AVSS band over every row, pinned on both sides; extracted with wire resistance |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
@@ -101,7 +103,8 @@ the 0.15 % budget at 125 C.
 The layouts are described in *Cell layouts*, the benches of the unary cell
 and their results in *Unary cell benches*, the bias block and the binary
 bank, their hand calculation and results in *Bias block and binary bank*,
-the array's placement, dummies, guard ring and checks in *Array layout*, the
+the array's placement, dummies, guard ring and checks in *Array layout*, its
+output trees, AVSS bands and trunk report in *Routing*, the
 full-scale settling of the array and its decoupling in *Full-scale settling
 and decoupling*, and
 the review findings and what covers them in *Design review*, all under
