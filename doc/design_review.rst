@@ -52,9 +52,12 @@ stay on the pending list (``signoff/pending``).
        compares it with ``placement.csv``.
      - Array: ``rumgrid.checks.labels`` in ``make check-layout`` finds each
        D<k> and DB<k> label of ``unary_array`` in the slot that
-       ``placement.csv`` gives (the labels only, no wires yet).
-       Not built yet: the order check through the switch lines and its
-       planted fault (pending).
+       ``placement.csv`` gives. ``rumgrid.checks.order`` traces each of the
+       134 switch lines of ``routed_array`` from its pin on the top edge to
+       the switch it drives and compares the slot and side with
+       ``placement.csv``; the fault ``d_swap`` (lines 1 and 2 exchanged at
+       their pins) fails it while lvs matches. The block's own lines come
+       with the block (pending).
    * - F4
      - Step II of the balanced algorithm can retry forever, because the
        margin Δxy below 1 can never be met on the 6-bit grid.

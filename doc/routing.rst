@@ -44,6 +44,37 @@ Before the array, ``routed_tile`` runs the same router on a 2 x 2 tile of
 unary cells with both trees. Both cells are clean in signoff's drc and lvs,
 and match on the kit's KLayout LVS deck.
 
+Switch lines
+------------
+
+Every switch input enters on the top edge as a Metal5 pin (D1 to D63, DB1
+to DB63, B0 to B3, BB0 to BB3) and runs straight down its column in Metal5,
+0.2 um wide (Mn.a) on a 0.46 um pitch, to the height of its cell's base
+bar. There a Via4 takes it to a Metal4 jog, and single Via3, Via2 and Via1
+cuts take it down to the base bar's end. The tracks lie between the two
+tree stacks of each slot, 0.25 um (Mn.e) from their Metal5 landings, 29
+tracks from x = 18.83 to 31.71 um of the slot. A unary cell's D line turns
+left to its pin and its DB line right, so the D lines take tracks from the
+left end and the DB lines from the right end; no two jogs at one height
+overlap. The bank's column carries 14 unary lines and the bank's 8, with a
+free track between the two lines of each bank pair, which turn at one
+height: 26 tracks of the 29.
+
+``designs/dac10_msb/switch_lines.csv`` gives each line's Metal5 and Metal4
+lengths, cuts, resistance and wire capacitance to the substrate, by the
+same table as the trunk report. The longest lines, to row 0, are 453 um of
+Metal5 and 238 ohm; the shortest, to row 7, 37 um and 53 ohm.
+
+LVS cannot see the switching order, because the 63 cells are identical.
+``rumgrid.checks.order`` (in ``make check-layout``) traces every pin through
+the metal and via layers of the GDS to the switch transistors whose base
+bars it reaches, and compares their slots and sides with ``placement.csv``
+(and the bank's bits with its own labels). It prints every mismatch, a line
+that reaches no switch or two, a switch that no line reaches, and a missing
+pin. The planted fault ``tests/faults/d_swap.patch`` gives the lines of
+sequence numbers 1 and 2 each other's pins; lvs still matches and the order
+check fails.
+
 Trunk report
 ------------
 

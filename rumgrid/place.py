@@ -5,7 +5,7 @@ import re
 
 import klayout.db as db
 
-from rumgrid.cells import draw, npn
+from rumgrid.cells import draw
 from rumgrid.cells.binary_bank import binary_bank, label_bank
 from rumgrid.cells.dummy import SIDES, dummy_piece
 from rumgrid.cells.switch_pair import label_switches
@@ -75,12 +75,12 @@ def unary_array(cell, placement=PLACEMENT):
     draw.box(cell, "prBoundary", *box_corners(cell.dbbox()))
 
 
-def draw_array(cell, placement=PLACEMENT, outputs=True):
+def draw_array(cell, placement=PLACEMENT, outputs=True, switches=True):
     """Draw the slots in switching order, the dummies and the guard ring.
 
     Returns the rows, columns, holes and order read from the placement.
-    Without `outputs` the cells' IOUTP and IOUTN are left unlabelled, for a
-    level above that joins them.
+    Without `outputs` the cells' IOUTP and IOUTN are left unlabelled, and
+    without `switches` their switch inputs, for a level above that wires them.
     """
     layout = cell.layout()
     unit = unary_cell(layout)
@@ -97,14 +97,15 @@ def draw_array(cell, placement=PLACEMENT, outputs=True):
     for sequence, (row, column) in sorted(order.items()):
         x, y = origin(row, column)
         draw.place(cell, unit, x, y)
-        label_switches(cell, x + SWITCH_X, y + UPPER, str(sequence),
-                       outputs="" if outputs else None, label_outputs=outputs)
+        if switches:
+            label_switches(cell, x + SWITCH_X, y + UPPER, str(sequence),
+                           outputs="" if outputs else None, label_outputs=outputs)
 
     # bank in the hole
     for row, column in holes:
         x, y = origin(row, column)
         draw.place(cell, bank, x, y)
-        label_bank(cell, x, y, label_outputs=outputs)
+        label_bank(cell, x, y, label_outputs=outputs, label_bases=switches)
     label_shared_nets(cell, slot)
 
     # one ring of dummy pieces

@@ -5,14 +5,13 @@ import io
 from dataclasses import dataclass, field
 
 from rumgrid.cells import draw, npn
-from rumgrid.cells.binary_bank import OUTPUT_STRAP_X, OUTPUT_TRACKS, PAIR_X
+from rumgrid.cells.binary_bank import OUTPUT_STRAP_X, OUTPUT_TRACKS, PAIR_X, PAIRS
 from rumgrid.cells.switch_pair import HALF_WIDTH, label_switches
 from rumgrid.cells.unary_cell import AVSS_X, SWITCH_X, UPPER, outline, unary_cell
 from rumgrid.cells.unary_tile import label_shared_nets
 from rumgrid.place import PLACEMENT, box_corners, draw_array
 
 GENERATOR = "rumgrid.route"
-TRUNKS = "designs/dac10_msb/trunks.csv"
 
 # via arrays from the kit's rules: Via1 to Via4 (V1.a, V1.b, V1.c1), TopVia1
 # (TV1.a, TV1.b, TV1.c, TV1.d), TopVia2 (TV2.a, TV2.c, TV2.d)
@@ -43,6 +42,15 @@ BAND = (34.0, 54.0)
 BAND_TIES = (38.0, 44.0, 50.0)
 # Metal5 tracks left free for the switch lines, in each slot's frame
 SWITCH_TRACKS = (18.6, 32.4)
+# switch lines: Metal5 down the column at Mn.a width, a pitch that clears a
+# neighbour's Via4 landing by Mn.b, single cuts down to the base bar with
+# Metal2 and Metal3 landings of the minimum area (Mn.d); lines run beside the
+# stacks by Mn.e, as both are wider than 0.195 um
+LINE_WIDTH = 0.2
+LINE_PITCH = 0.46
+LINE_LANDING = VIA_A + 2 * VIA_ENCLOSURE
+AREA_LANDING = 0.4
+WIDE_SPACE = 0.25
 
 # the kit's typical extraction table (Magic tech file): ohm per square and per
 # cut, and aF/um2 and aF/um to the substrate
@@ -294,6 +302,7 @@ def route(cell, rows, columns, order, holes, bank_pins):
     pitch = (slot.width(), slot.height())
     pin_x = {"IOUTP": SWITCH_X - HALF_WIDTH + 0.25, "IOUTN": SWITCH_X + HALF_WIDTH - 0.25}
     pin_y = UPPER + (npn.COLLECTOR_BAR[1] + npn.COLLECTOR_BAR[3]) / 2
+    check_clearances(pin_x.values())
     first = (pin_x["IOUTP"] - slot.left, pin_y - slot.bottom)
     shifts = {"IOUTP": (0.0, 0.0), "IOUTN": (pin_x["IOUTN"] - pin_x["IOUTP"], NEGATIVE_SHIFT_Y)}
     edge = cell.dbbox().bottom
@@ -320,6 +329,18 @@ def route(cell, rows, columns, order, holes, bank_pins):
 
     draw_avss(cell, rows, columns, slot)
     return paths, totals
+
+
+def check_clearances(stack_x):
+    """Refuse a layout whose stacks would block the switch lines or whose trees would touch."""
+    landing = array_side(TOPVIA1_A, TOPVIA1_B, TOPVIA1_ARRAY) / 2 + TOPVIA1_METAL5
+    for x in stack_x:
+        if SWITCH_TRACKS[0] - landing < x < SWITCH_TRACKS[1] + landing:
+            raise ValueError(f"a leaf stack at x = {x} um lands in the switch-line tracks "
+                             f"{SWITCH_TRACKS}")
+    if NEGATIVE_SHIFT_Y < TOPMETAL1_WIDTH + TOPMETAL1_SPACE:
+        raise ValueError(f"the IOUTN tree's shift of {NEGATIVE_SHIFT_Y} um puts its TopMetal1 "
+                         f"closer than {TOPMETAL1_SPACE} um to the IOUTP tree's")
 
 
 def draw_avss(cell, rows, columns, slot):
@@ -373,6 +394,136 @@ def report(paths, totals, command):
     return out.getvalue()
 
 
+# Switch lines
+
+def tracks():
+    """Metal5 track centres in a slot's frame, edges clear of the tree stacks by Mn.b."""
+    landing = array_side(TOPVIA1_A, TOPVIA1_B, TOPVIA1_ARRAY) / 2 + TOPVIA1_METAL5
+    first = SWITCH_X - HALF_WIDTH + 0.25 + landing + WIDE_SPACE + LINE_WIDTH / 2
+    last = SWITCH_X + HALF_WIDTH - 0.25 - landing - WIDE_SPACE - LINE_WIDTH / 2
+    count = int((last - first) // LINE_PITCH + 1e-9) + 1
+    return [round((first + index * LINE_PITCH) * 200) / 200 for index in range(count)]
+
+
+def switch_targets(order, holes):
+    """Every switch input as (name, row, column, x, y, side) in the slot's frame; side -1 jogs left."""
+    base_y = npn.BASE_BAR[1] / 2 + npn.BASE_BAR[3] / 2
+    left_x, right_x = SWITCH_X - HALF_WIDTH + 0.25, SWITCH_X + HALF_WIDTH - 0.25
+    targets = []
+    for sequence, (row, column) in order.items():
+        targets.append((f"D{sequence}", row, column, left_x, UPPER + base_y, -1))
+        targets.append((f"DB{sequence}", row, column, right_x, UPPER + base_y, 1))
+    for row, column in holes:
+        for bit, (row_y, place) in PAIRS.items():
+            targets.append((f"B{bit}", row, column, PAIR_X[place] - HALF_WIDTH + 0.25,
+                            row_y + base_y, -1 if place == 0 else 1))
+            targets.append((f"BB{bit}", row, column, PAIR_X[place] + HALF_WIDTH - 0.25,
+                            row_y + base_y, 1 if place == 0 else -1))
+    return targets
+
+
+def assign_tracks(targets):
+    """A track a line in each column, so that no two jogs at one height overlap.
+
+    A unary cell's D line jogs left to its pin and its DB line right, so the D
+    lines take tracks from the left end and the DB lines from the right end.
+    The bank's left pair has both pins left of the middle and takes the next
+    tracks from the left, B before BB; its right pair has both right of it and
+    takes the next from the right, BB before B, so that each B stays left of its BB.
+    A bank pair's two lines turn at one height, so a track is left free between them.
+    """
+    free = tracks()
+    chosen = {}
+    columns = {}
+    for target in targets:
+        columns.setdefault(target[2], []).append(target)
+    for column, lines in sorted(columns.items()):
+        def named(prefix):
+            found = [line for line in lines if line[0].rstrip("0123456789") == prefix]
+            return sorted(found, key=lambda line: (-line[1], line[4], line[0]))
+        bank_left = [line for pair in sorted(PAIRS.items()) if pair[1][1] == 0
+                     for line in lines if line[0] in (f"B{pair[0]}", f"BB{pair[0]}")]
+        bank_right = [line for pair in sorted(PAIRS.items()) if pair[1][1] == 1
+                      for line in reversed(lines) if line[0] in (f"B{pair[0]}", f"BB{pair[0]}")]
+        from_left = named("D") + sorted(bank_left, key=lambda line: (line[4], len(line[0])))
+        from_right = named("DB") + sorted(bank_right, key=lambda line: (line[4], -len(line[0])))
+        def spaced(ordered):
+            index, previous = 0, None
+            for line in ordered:
+                bit = line[0].lstrip("B") if line[0].startswith("B") else None
+                if bit is not None and bit == previous:
+                    index += 1
+                yield index, line
+                previous = bit
+                index += 1
+        left_end = right_end = 0
+        for index, line in spaced(from_left):
+            chosen[line[0]] = free[index]
+            left_end = index + 1
+        for index, line in spaced(from_right):
+            chosen[line[0]] = free[-1 - index]
+            right_end = index + 1
+        if left_end + right_end > len(free):
+            raise ValueError(f"column {column} needs {left_end + right_end} tracks, "
+                             f"the slot has {len(free)}")
+    return chosen
+
+
+def draw_switch_lines(cell, order, holes, slot, top):
+    """Run every switch input in Metal5 from a pin on the top edge down to its base bar.
+
+    Returns the lines as (name, length on Metal5, on Metal4, cuts) for the report.
+    """
+    targets = switch_targets(order, holes)
+    chosen = assign_tracks(targets)
+    lines = []
+    for name, row, column, pin_x, pin_y, _ in targets:
+        x0 = column * slot.width() - slot.left
+        y0 = row * slot.height() - slot.bottom
+        track = x0 + chosen[name]
+        bottom = y0 + pin_y
+        wire(cell, "Metal5", track, bottom, track, top - LINE_WIDTH / 2, LINE_WIDTH)
+        square(cell, "Metal5", track, bottom, LINE_LANDING)
+        square(cell, "Via4", track, bottom, VIA_A)
+        square(cell, "Metal4", track, bottom, LINE_LANDING)
+        wire(cell, "Metal4", track, bottom, x0 + pin_x, bottom, LINE_WIDTH)
+        for level in range(3, 0, -1):
+            side = AREA_LANDING if WIRES[level] in ("Metal2", "Metal3") else LINE_LANDING
+            square(cell, WIRES[level], x0 + pin_x, bottom, side)
+            square(cell, CUTS[level - 1], x0 + pin_x, bottom, VIA_A)
+        square(cell, "Metal1", x0 + pin_x, bottom, LINE_LANDING)
+        draw.pin(cell, "Metal5", track - LINE_WIDTH / 2, top - 1.0, track + LINE_WIDTH / 2, top,
+                 name)
+        lines.append((name, row, column, top - bottom, abs(track - (x0 + pin_x)), 4))
+    return lines
+
+
+def line_report(lines, command):
+    """switch_lines.csv text: length, resistance and capacitance of every switch line."""
+    out = io.StringIO()
+    out.write(f"# generated by {GENERATOR} in {command}\n")
+    out.write("# Metal5 down the column from the pin on the top edge and a Metal4 jog, both "
+              f"{LINE_WIDTH} um wide, single cuts; resistance and wire capacitance to the "
+              "substrate by the kit's typical table\n")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(["line", "row", "column", "metal5_um", "metal4_um", "cuts",
+                     "resistance_ohm", "capacitance_ff"])
+    for name, row, column, metal5, metal4, cuts in sorted(lines, key=line_key):
+        resistance = (SHEET["Metal5"] * metal5 + SHEET["Metal4"] * metal4) / LINE_WIDTH \
+            + cuts * CUT["Via1"]
+        capacitance = (wire_capacitance("Metal5", metal5, LINE_WIDTH)
+                       + wire_capacitance("Metal4", metal4, LINE_WIDTH)) / 1000
+        writer.writerow([name, row, column, f"{metal5:.3f}", f"{metal4:.3f}", cuts,
+                         f"{resistance:.2f}", f"{capacitance:.3f}"])
+    return out.getvalue()
+
+
+def line_key(line):
+    name = line[0]
+    prefix = name.rstrip("0123456789")
+    return (prefix.startswith("B"), int(name[len(prefix):]), prefix)
+
+
 # Routed cells
 
 REPORTS = {}
@@ -380,9 +531,12 @@ REPORTS = {}
 
 @draw.once
 def routed_array(cell, placement=PLACEMENT):
-    rows, columns, holes, order = draw_array(cell, placement, outputs=False)
+    rows, columns, holes, order = draw_array(cell, placement, outputs=False, switches=False)
+    top = cell.dbbox().top
     paths, totals = route(cell, rows, columns, order, holes, bank_pin_points())
+    lines = draw_switch_lines(cell, order, holes, outline(unary_cell(cell.layout())), top)
     REPORTS[cell.name] = report(paths, totals, "make layout")
+    REPORTS["switch_lines"] = line_report(lines, "make layout")
     draw.box(cell, "prBoundary", *box_corners(cell.dbbox()))
 
 

@@ -280,6 +280,19 @@ def pair_side(value, entries, kind):
     return entries.get(kind, {}).get(name, name)
 
 
+def log_messages(pair):
+    """The matcher's error messages logged for a circuit pair, each once with its count."""
+    counts = {}
+    for log in pair.nodes("L"):
+        for message in log.nodes("M"):
+            severity = message.items[0] if message.items else None
+            texts = [" ".join(str(item) for item in body.items) for body in message.nodes("B")]
+            if severity == "E" and texts:
+                counts[texts[0]] = counts.get(texts[0], 0) + 1
+    return [f"  log: {text}" + (f" ({count} times)" if count > 1 else "")
+            for text, count in counts.items()]
+
+
 def read_report(text, cell):
     """Return (matched, problems) from the cross-reference section of a .lvsdb."""
     root = parse_lvsdb(text)
@@ -293,8 +306,10 @@ def read_report(text, cell):
     problems = []
     layout_names = set()
     for pair in pairs:
-        # A circuit found on one side only has "()" in place of its name
-        values = [item for item in pair.items if not (isinstance(item, Node) and item.key == "Z")]
+        # A circuit found on one side only has "()" in place of its name; a
+        # pair may carry a log (L) of the matcher's messages before its details
+        values = [item for item in pair.items
+                  if not (isinstance(item, Node) and item.key in ("Z", "L"))]
         if len(values) != 3 or values[2] not in STATUS_NAMES:
             raise ReportError(f"unreadable circuit pair {values}")
         layout_name, reference_name = (side_name(value) for value in values[:2])
@@ -303,6 +318,7 @@ def read_report(text, cell):
             continue
         matched = False
         problems.append(f"circuit {layout_name} / {reference_name}: {STATUS_NAMES[values[2]]}")
+        problems += log_messages(pair)
         for detail in pair.nodes("Z"):
             for kind, label in PAIR_KINDS.items():
                 for item in detail.nodes(kind):

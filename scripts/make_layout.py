@@ -35,6 +35,7 @@ GENERATORS = {
 
 out = globals().get("out", "build/gds")
 trunks = globals().get("trunks", "build/route/trunks.csv")
+switch_lines = os.path.join(os.path.dirname(trunks), "switch_lines.csv")
 only = globals().get("only", "")
 os.makedirs(out, exist_ok=True)
 # Build every cell in order and write the chosen ones. The kit's PCell cache
@@ -53,7 +54,9 @@ for name, generator in GENERATORS.items():
         os.makedirs(os.path.dirname(trunks), exist_ok=True)
         with open(trunks, "w") as handle:
             handle.write(REPORTS[name])
-        print(f"wrote {trunks}")
+        with open(switch_lines, "w") as handle:
+            handle.write(REPORTS["switch_lines"])
+        print(f"wrote {trunks} and {switch_lines}")
     if name == "unary_array":
         print("\n".join(area_report(cell, built["bias"].cell("bias"),
                                     built["decoupling"].cell("decoupling"))))

@@ -53,6 +53,18 @@ def test_report_mismatch_names_the_device(lvs):
     ]
 
 
+def test_report_with_a_matcher_log(lvs):
+    # The kit's deck logs its messages inside a mismatched pair, as it did on
+    # the placed array whose outputs are still separate pieces.
+    matched, problems = read_report((lvs / "logged_mismatch.lvsdb").read_text(), "current_cell")
+    print("\n".join(problems))
+    assert not matched
+    assert problems[:2] == [
+        "circuit current_cell / CURRENT_CELL: no match",
+        "  log: Net IOUTN is not matching any net from reference netlist (2 times)",
+    ]
+
+
 def test_report_truncated(lvs):
     with pytest.raises(ReportError, match="open bracket"):
         read_report((lvs / "truncated.lvsdb").read_text(), "current_cell")

@@ -328,10 +328,10 @@ def draw_resistors(cell, slot_bottom):
                      lane_x + EMITTER_HALF, top)
 
 
-def label_bank(cell, x, y, suffix="", label_outputs=True):
+def label_bank(cell, x, y, suffix="", label_outputs=True, label_bases=True):
     """Label the bases and outputs of a bank placed at (x, y); `suffix` goes on IOUTP and IOUTN."""
     edge = 0.5
-    for bit, (row_y, place) in PAIRS.items():
+    for bit, (row_y, place) in PAIRS.items() if label_bases else ():
         left = x + PAIR_X[place] - HALF_WIDTH
         right = x + PAIR_X[place] + HALF_WIDTH
         base = bar(y + row_y, npn.BASE_BAR)

@@ -435,8 +435,8 @@ def read_nodes(path, net="AVSS"):
     return located
 
 
-def exit_boxes(gds_path, net="AVSS", layer=126):
-    """Pin shapes of the net on one metal in the top cell of a GDS, in um."""
+def top_cell(gds_path):
+    """The layout and the only top cell of a GDS."""
     import klayout.db as db
 
     if not Path(gds_path).is_file():
@@ -449,39 +449,17 @@ def exit_boxes(gds_path, net="AVSS", layer=126):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise MeasureError(f"{gds_path} has {len(tops)} top cells")
-    top = tops[0]
-    texts = layout.find_layer(layer, 25)
-    pins = layout.find_layer(layer, 2)
-    if texts is None or pins is None:
-        raise MeasureError(f"{gds_path} has no pin layer {layer}/2 or text layer {layer}/25")
-    points = [shape.text.trans.disp for shape in top.shapes(texts).each()
-              if shape.is_text() and shape.text.string == net]
-    boxes = [shape.bbox() for shape in top.shapes(pins).each()
-             if any(shape.bbox().contains(point) for point in points)]
-    if not boxes:
-        raise MeasureError(f"{gds_path} has no {net} pin on layer {layer}")
-    return [box.to_dtype(layout.dbu) for box in boxes]
+    return layout, tops[0]
 
 
 def shape_boxes(gds_path, layer, margin):
     """Boxes of every shape of one layer (number, datatype) in the top cell, grown by `margin` um."""
-    import klayout.db as db
-
-    if not Path(gds_path).is_file():
-        raise MeasureError(f"no GDS {gds_path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise MeasureError(f"cannot read {gds_path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise MeasureError(f"{gds_path} has {len(tops)} top cells")
+    layout, top = top_cell(gds_path)
     index = layout.find_layer(*layer)
     if index is None:
         raise MeasureError(f"{gds_path} has no layer {layer[0]}/{layer[1]}")
     boxes = [shape.bbox().to_dtype(layout.dbu).enlarged(margin, margin)
-             for shape in tops[0].shapes(index).each() if not shape.is_text()]
+             for shape in top.shapes(index).each() if not shape.is_text()]
     if not boxes:
         raise MeasureError(f"{gds_path} has no shape on {layer[0]}/{layer[1]} in its top cell")
     return boxes
@@ -495,7 +473,7 @@ def pieces_in(boxes, located, nodes):
                   and box.left - 1e-6 <= located[node][0] <= box.right + 1e-6
                   and box.bottom - 1e-6 <= located[node][1] <= box.top + 1e-6]
         if not inside:
-            raise MeasureError(f"no piece of the network lies in the exit {box}")
+            raise MeasureError(f"no piece of the network lies in {box}")
         found += inside
     return sorted(set(found), key=natural)
 
@@ -509,8 +487,6 @@ def main(argv=None):
     parser.add_argument("--reference",
                         help="comma-separated pieces held at 0 V (default: the net's own name)")
     parser.add_argument("--nodes", help="Magic's .res.ext, for the pieces' locations")
-    parser.add_argument("--exits", help="GDS whose pins of the net are held at 0 V (needs --nodes)")
-    parser.add_argument("--exit-layer", type=int, default=126, help="GDS layer of those pins")
     parser.add_argument("--held-near", help="GDS whose shapes on --held-layer mark pieces held at 0 V")
     parser.add_argument("--held-layer", default="125/0",
                         help="layer of those shapes (default TopVia1), pieces within 0.5 um")
@@ -535,25 +511,21 @@ def main(argv=None):
             currents[name] = ohms(amps)
         report(f"reading {args.netlist}")
         netlist = read_netlist(args.netlist)
-        if args.exits is not None or args.held_near is not None:
+        if args.held_near is not None:
             if args.nodes is None:
-                raise MeasureError("--exits and --held-near need --nodes for the pieces' locations")
+                raise MeasureError("--held-near needs --nodes for the pieces' locations")
             located = read_nodes(args.nodes, args.net)
             pieces = {node for resistor in net_resistors(netlist, args.net.lower())
                       for node in (resistor.first, resistor.second)}
-            if args.exits is not None:
-                boxes = exit_boxes(args.exits, args.net, args.exit_layer)
-                source = f"{args.net} pins of {args.exits}"
-            else:
-                try:
-                    layer = tuple(int(part) for part in args.held_layer.split("/"))
-                except ValueError:
-                    raise MeasureError(f"--held-layer {args.held_layer!r} is not N/D") from None
-                boxes = shape_boxes(args.held_near, layer, 0.5)
-                source = f"{args.held_layer} shapes of {args.held_near}"
-                boxes = [box for box in boxes
-                         if any(box.contains(*located[node]) for node in pieces
-                                if node in located)] or boxes
+            try:
+                layer = tuple(int(part) for part in args.held_layer.split("/"))
+            except ValueError:
+                raise MeasureError(f"--held-layer {args.held_layer!r} is not N/D") from None
+
+            # Keep the shapes that lie on the net; the same layer serves other nets too.
+            boxes = [box for box in shape_boxes(args.held_near, layer, 0.5)
+                     if any(box.contains(*located[node]) for node in pieces if node in located)]
+            source = f"{args.held_layer} shapes of {args.held_near}"
             references = pieces_in(boxes, located, pieces)
             report(f"{len(references)} pieces near {len(boxes)} {source} held at 0 V")
         spread = solve_spread(netlist, args.net, args.current, references, report, currents,
