@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dac10_msb.toml
 GDS_DIR := build/gds
 CELLS := bias bias_mirror current_cell switch_pair unary_cell unary_tile binary_bank bank_tile decoupling \
-  unary_array routed_tile routed_array
+  unary_array routed_tile routed_array dac10_msb
 PLACEMENT := designs/dac10_msb/placement.csv
 ARRAY_GDS := $(GDS_DIR)/unary_array.gds
 
@@ -17,7 +17,7 @@ TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-kla
   avss-spread
 
 .PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
-  clean lvs-klayout sequence-plots scaling settle-study avss-spread
+  clean lvs-klayout sequence-plots scaling settle-study avss-spread block-op
 
 all: layout sequence schematic signoff
 
@@ -33,6 +33,8 @@ schematic:
 	$(PYTHON) -m rumgrid.schematic --placement $(PLACEMENT) --out build/schematic/unary_array.spice
 	$(PYTHON) -m rumgrid.schematic --placement $(PLACEMENT) --out build/schematic/routed_array.spice \
 	  --name routed_array --dummies
+	$(PYTHON) -m rumgrid.schematic --placement $(PLACEMENT) --out build/schematic/dac10_msb.spice \
+	  --name dac10_msb
 
 # Own checks on the array's GDS (needs make layout first)
 check-layout:
@@ -112,6 +114,11 @@ SCALING_CORNERS ?= tt,ss_hot
 scaling: layout
 	$(SIGNOFF) extract $(CONFIG) unary_cell bias
 	$(PYTHON) scripts/scaling.py --cells $(SCALING_CELLS) --corners $(SCALING_CORNERS) --out build/scaling
+
+# One operating point of the extracted block at full scale; outside CI
+block-op: layout
+	$(SIGNOFF) extract $(CONFIG) dac10_msb
+	$(PYTHON) -m scripts.block_op --out build/block_op
 
 # Full-scale settling of the array bench at every corner and load, with and
 # without the drawn decoupling, and the COM and VBCAS cross-check at tt;

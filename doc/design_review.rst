@@ -56,8 +56,8 @@ stay on the pending list (``signoff/pending``).
        134 switch lines of ``routed_array`` from its pin on the top edge to
        the switch it drives and compares the slot and side with
        ``placement.csv``; the fault ``d_swap`` (lines 1 and 2 exchanged at
-       their pins) fails it while lvs matches. The block's own lines come
-       with the block (pending).
+       their pins) fails it while lvs matches. ``dac10_msb`` carries the
+       routed array and its lines unchanged (*Block dac10_msb*).
    * - F4
      - Step II of the balanced algorithm can retry forever, because the
        margin Δxy below 1 can never be met on the 6-bit grid.

@@ -56,6 +56,21 @@ def unary_array(layout_order, name="unary_array", dummies=False):
     return lines
 
 
+def block(layout_order):
+    """SPICE lines of dac10_msb: the routed array, the bias block and the decoupling."""
+    numbers = sorted(layout_order.numbers.values())
+    switches = [name for number in numbers for name in (f"D{number}", f"DB{number}")]
+    switches += [f"B{bit}" for bit in range(4)] + [f"BB{bit}" for bit in range(4)]
+    ports = ["AVDD", "AVSS", "IREF", "IOUTP", "IOUTN"] + switches
+    return [".include routed_array.spice", ".include bias.spice", ".include decoupling.spice",
+            ".subckt dac10_msb " + wrap(ports),
+            "Xarray " + wrap(["IOUTP", "IOUTN"] + switches + ["VB0", "VBCAS", "AVSS",
+                                                              "routed_array"]),
+            "Xbias IREF VB0 VBCAS AVDD AVSS bias",
+            "Xdecoupling VB0 VBCAS AVSS decoupling",
+            ".ends dac10_msb"]
+
+
 def wrap(words, width=90):
     """Join words into SPICE continuation lines."""
     lines, line = [], ""
@@ -80,7 +95,10 @@ def main(argv=None):
 
     try:
         layout_order = placement.read(options.placement)
-        lines = unary_array(layout_order, options.name, options.dummies)
+        if options.name == "dac10_msb":
+            lines = block(layout_order)
+        else:
+            lines = unary_array(layout_order, options.name, options.dummies)
     except placement.PlacementError as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 1
@@ -89,8 +107,10 @@ def main(argv=None):
              + (" --dummies" if options.dummies else ""))
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join([title, f"* {options.name}: 63 unary cells in switching order and the "
-                              "binary bank; the dummies carry no current"] + lines) + "\n")
+    about = ("the routed array, the bias block and the decoupling of VB0 and VBCAS"
+             if options.name == "dac10_msb" else "63 unary cells in switching order and the "
+             "binary bank; the dummies carry no current")
+    out.write_text("\n".join([title, f"* {options.name}: {about}"] + lines) + "\n")
     print(f"schematic: wrote {out} ({len(layout_order.numbers)} unary cells)")
     return 0
 

@@ -17,6 +17,7 @@ from rumgrid.cells.unary_cell import unary_cell
 from rumgrid.cells.unary_tile import unary_tile
 from rumgrid.place import area_report, unary_array
 from rumgrid.route import REPORTS, routed_array, routed_tile
+from rumgrid.block import dac10_msb
 
 GENERATORS = {
     "bias_mirror": bias_mirror,
@@ -31,6 +32,7 @@ GENERATORS = {
     "unary_array": unary_array,
     "routed_tile": routed_tile,
     "routed_array": routed_array,
+    "dac10_msb": dac10_msb,
 }
 
 out = globals().get("out", "build/gds")

@@ -134,3 +134,19 @@ def test_schematic_refuses_garbled_placement(tmp_path):
     status = schematic.main(["--placement", str(path), "--out", str(tmp_path / "out.spice")])
     print(f"garbled placement: exit {status}")
     assert status != 0 and not (tmp_path / "out.spice").exists()
+
+
+def test_block_schematic_from_committed_placement():
+    lines = "\n".join(schematic.block(placement.read(COMMITTED))).splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt"))
+    header = [lines[start]]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        header.append(line)
+    names = " ".join(line.lstrip("+") for line in header).split()[2:]
+    instances = [line.split()[0] for line in lines if line.startswith("X")]
+    print(f"dac10_msb: {len(names)} ports, instances {instances}")
+    assert names[:5] == ["AVDD", "AVSS", "IREF", "IOUTP", "IOUTN"]
+    assert len(names) == 5 + 2 * 63 + 8
+    assert instances == ["Xarray", "Xbias", "Xdecoupling"]

@@ -70,6 +70,7 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
+| `make block-op` | one operating point of the rc-extracted block at full scale, at tt and ss_hot, with its run time (not in CI) |
 | `make settle-study` | the array's full-scale settling at every corner and load with and without the decoupling, and the hand cross-check of the common-node dip and the VBCAS charge (not in CI) |
 
 The generators are in `rumgrid/cells/`, one function a primitive, and the
@@ -95,6 +96,7 @@ the placement.
 | `unary_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | the 8 × 8 grid in switching order with the bank at row 3, column 4, a ring of dummies and a ptap guard ring; 361.59 × 516.51 µm; its outputs are pieces that the router joins |
 | `routed_tile` | IOUTP, IOUTN, D0 to D3, DB0 to DB3, VB0, VBCAS, AVSS | 2 × 2 unary cells with both output trees and the AVSS bands, the router's first test |
 | `routed_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | `unary_array` with its IOUTP and IOUTN H-trees (TopMetal1 in x, TopMetal2 in y) to pins on the bottom edge, the switch lines in Metal5 from pins on the top edge, and a TopMetal1 AVSS band over every row, pinned on both sides; extracted with wire resistance |
+| `dac10_msb` | AVDD, AVSS, IREF, IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3 | the block: `routed_array` with the bias block and the decoupling on its left, VB0 and VBCAS fed into column 0 in Metal5; 424.86 × 516.51 µm, 0.219 mm² |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
@@ -106,6 +108,7 @@ bank, their hand calculation and results in *Bias block and binary bank*,
 the array's placement, dummies, guard ring and checks in *Array layout*, its
 output trees, AVSS bands and trunk report in *Routing*, the
 full-scale settling of the array and its decoupling in *Full-scale settling
-and decoupling*, and
+and decoupling*, the block's floorplan, ports and sign-off in *Block
+dac10_msb*, and
 the review findings and what covers them in *Design review*, all under
 `doc/`.
