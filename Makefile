@@ -48,6 +48,7 @@ check-layout:
 array-plot:
 	$(PYTHON) -m rumgrid.array_plot $(ARRAY_GDS) --out build/plots/unary_array.png
 	$(PYTHON) -m rumgrid.array_plot $(GDS_DIR)/routed_array.gds --out build/plots/routed_array.png
+	$(PYTHON) -m rumgrid.array_plot $(GDS_DIR)/dac10_msb.gds --out build/plots/dac10_msb.png
 
 # Build twice into scratch folders and compare byte for byte
 check-repeat:

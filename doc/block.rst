@@ -68,3 +68,14 @@ and ss_hot on KLU, and prints the full-scale current and the time the
 operating point took. It starts VB0, VBCAS and every cell's tail and
 common node near their levels, as the benches do. This is the cost that
 the block's linearity benches are sized from.
+
+==========  ===============  ==============================
+Corner      Full scale (mA)  Operating point, one core (s)
+==========  ===============  ==============================
+tt          1.9908           475
+ss_hot      1.9810           435
+==========  ===============  ==============================
+
+From ``python -m scripts.block_op`` on 2026-12-22, each corner on one core
+of its own. The lumped ``array_settle`` bench, with no wiring between the
+cells, gives 1.9951 and 1.9850 mA at the same corners, 0.2 % more.

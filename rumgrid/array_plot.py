@@ -1,15 +1,17 @@
 """Array picture read back from the GDS"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
+import klayout.db as db
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.patches import Patch, PathPatch, Rectangle
 from matplotlib.path import Path as Outline
 
-from rumgrid.checks import gds, labels
+from rumgrid.checks import gds, labels, order
 
 PROGRAM = "array_plot"
 DUMMY_PREFIX = "dummy_"
@@ -48,12 +50,39 @@ def guard_ring(top):
 
 
 def slot_numbers(top, slots):
-    """Sequence numbers in each slot, from the D labels."""
+    """Sequence numbers in each slot, from the D labels in the slots or, failing that,
+    from the switch lines traced from their D pins to the switches they reach."""
     numbers = {}
     for label in labels.read_labels(top, slots):
         if label.kind == "D" and label.slot is not None:
             numbers.setdefault((label.slot.row, label.slot.column), []).append(label.number)
+    if numbers:
+        return numbers
+    _, found = order.switches(top)
+    pins = order.read_pins(top)
+    nets = order.extract(top, pins, found)
+    for pin in pins:
+        match = re.fullmatch(r"D(\d+)", pin.name)
+        if match is None or pin.net is None:
+            continue
+        for switch, net in nets.items():
+            if net == pin.net and switch.side == "left" and switch.bit is None:
+                numbers.setdefault(switch.position, []).append(int(match[1]))
     return numbers
+
+
+def others(top, holder):
+    """Outline and name of every other cell placed in the top cell, such as the bias block."""
+    layout = top.layout()
+    found = []
+    if holder.cell_index() == top.cell_index():
+        return found
+    for instance in top.each_inst():
+        child = layout.cell(instance.cell_index)
+        if child.cell_index() == holder.cell_index():
+            continue
+        found.append((child.name, instance.bbox()))
+    return found
 
 
 def _outline_path(polygon, dbu):
@@ -75,10 +104,13 @@ def draw(gds_path, out, cell_name=None):
     """Draw slots, dummies and guard ring of an array GDS into a PNG."""
     layout, top = gds.load(gds_path, cell_name)
     dbu = layout.dbu
-    slots = gds.slots(top, labels.SLOT_CELLS)
+    holder, trans = order.slot_holder(top)
+    slots = [gds.Slot(slot.row, slot.column, slot.name, slot.box.transformed(trans))
+             for slot in gds.slots(holder, labels.SLOT_CELLS)]
     numbers = slot_numbers(top, slots)
-    dummies = dummy_boxes(top)
-    ring = guard_ring(top)
+    dummies = [box.transformed(trans) for box in dummy_boxes(holder)]
+    ring = guard_ring(holder).transformed(trans)
+    blocks = others(top, holder)
     extent = top.bbox()
     width, height = extent.width() * dbu, extent.height() * dbu
     area = width * height * 1e-6
@@ -103,7 +135,9 @@ def draw(gds_path, out, cell_name=None):
                                   linewidth=0.4, alpha=0.6))
 
     # Draw each slot with its sequence number above the wiring
-    wiring = {name: gds.region(top, layer, recursive=False) for name, layer in TREE_LAYERS.items()}
+    wiring = {name: gds.region(holder, layer, recursive=False).transformed(trans)
+              + (gds.region(top, layer, recursive=False) if holder.cell_index() != top.cell_index() else db.Region())
+              for name, layer in TREE_LAYERS.items()}
     slot_width = min(slot.box.width() for slot in slots) * dbu * scale * 72
     font = min(12.0, slot_width / 4)
     banks = 0
@@ -123,6 +157,13 @@ def draw(gds_path, out, cell_name=None):
                                   linewidth=0.6))
         text = ",".join(map(str, sorted(found))) or "?"
         axes.text(x, y, text, ha="center", va="center", fontsize=font, zorder=5)
+
+    # Outline the other blocks with their names
+    for name, box in blocks:
+        axes.add_patch(_rectangle(box, dbu, facecolor="#f3e3c3", edgecolor="0.3", linewidth=0.6))
+        centre = box.center()
+        axes.text(centre.x * dbu, centre.y * dbu, name, ha="center", va="center",
+                  fontsize=font * 0.8, rotation=90 if box.height() > box.width() else 0, zorder=5)
 
     # Lay the trees and AVSS bands over the slots
     for name, region in wiring.items():

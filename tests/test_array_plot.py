@@ -62,5 +62,5 @@ def test_no_slot_fails(tmp_path, capsys):
     out = tmp_path / "empty.png"
     status, _, errors = draw(capsys, gds_path, out, "--cell", cases.TOP)
     assert status == 1
-    assert "places none of binary_bank, unary_cell" in errors
+    assert "holds no unary_cell" in errors
     assert not out.exists()

@@ -65,7 +65,7 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make check-repeat` | builds twice and compares the GDS byte for byte |
 | `make schematic` | `build/schematic/unary_array.spice` from the placement; signoff holds the committed `cells/unary_array.spice` equal to it |
 | `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS, the trees' resistance against `trunks.csv`, and the switching order traced through the routed array's switch lines |
-| `make array-plot` | `build/plots/unary_array.png` and `routed_array.png`, the arrays read back from their GDS, with the trees |
+| `make array-plot` | `build/plots/unary_array.png`, `routed_array.png` and `dac10_msb.png`, read back from their GDS: slots numbered through their switch lines, dummies, ring, trees and the bias block and decoupling |
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell against its schematic, except `unary_array`, whose outputs are joined only in `routed_array` |
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
