@@ -1,6 +1,7 @@
 """GDS reading shared by the layout checks"""
 
 import math
+import argparse
 import os
 from dataclasses import dataclass
 
@@ -140,3 +141,24 @@ def texts(cell, datatype=TEXT_DATATYPE):
                 text = shape.text
                 found.append((text.string, db.Point(text.x, text.y)))
     return found
+
+
+def placement_main(program, description, read_placement, check, argv=None):
+    """Command line of a check that holds a GDS to a placement file: 0 pass, 1 fail, 2 can't check."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m rumgrid.checks.{program}",
+                                     description=description)
+    parser.add_argument("gds", help="GDS file of the array")
+    parser.add_argument("--placement", required=True, help="placement.csv with the order")
+    parser.add_argument("--cell", help="top cell; the file's only top cell when left out")
+    options = parser.parse_args(argv)
+
+    try:
+        placement = read_placement(options.placement)
+        report = check(options.gds, placement, options.cell)
+    except CheckError as error:
+        print(f"{program}: FAIL, cannot check: {error}", flush=True)
+        return 2
+    for problem in report.problems:
+        print(problem)
+    print(report.verdict(), flush=True)
+    return 0 if report.passed else 1

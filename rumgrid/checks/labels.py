@@ -1,6 +1,5 @@
 """Switching order read back from the labels"""
 
-import argparse
 import csv
 import re
 import sys
@@ -321,24 +320,8 @@ def check(gds_path, placement, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog=f"python3 -m rumgrid.checks.{PROGRAM}",
-        description="Check that the D and DB labels of each slot follow the placement")
-    parser.add_argument("gds", help="GDS file of the array")
-    parser.add_argument("--placement", required=True, help="placement.csv with the order")
-    parser.add_argument("--cell", help="top cell; the file's only top cell when left out")
-    options = parser.parse_args(argv)
-
-    try:
-        placement = read_placement(options.placement)
-        report = check(options.gds, placement, options.cell)
-    except gds.CheckError as error:
-        print(f"{PROGRAM}: FAIL, cannot check: {error}", flush=True)
-        return 2
-    for problem in report.problems:
-        print(problem)
-    print(report.verdict(), flush=True)
-    return 0 if report.passed else 1
+    description = "Check that the D and DB labels of each slot follow the placement"
+    return gds.placement_main(PROGRAM, description, read_placement, check, argv)
 
 
 if __name__ == "__main__":
