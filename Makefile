@@ -43,6 +43,7 @@ check-layout:
 	$(PYTHON) -m rumgrid.checks.labels $(ARRAY_GDS) --placement $(PLACEMENT)
 	$(PYTHON) -m rumgrid.checks.tree_resistance $(GDS_DIR)/routed_array.gds --report build/route/trunks.csv
 	$(PYTHON) -m rumgrid.checks.order $(GDS_DIR)/routed_array.gds --placement $(PLACEMENT)
+	$(PYTHON) -m rumgrid.checks.emitters $(GDS_DIR)/dac10_msb.gds
 
 # Pictures of the drawn array and of the routed one, read back from their GDS
 array-plot:
