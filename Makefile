@@ -17,7 +17,7 @@ TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-kla
   avss-spread
 
 .PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
-  clean lvs-klayout sequence-plots scaling settle-study avss-spread block-op
+  clean lvs-klayout sequence-plots scaling settle-study avss-spread linearity linearity-netlist linearity-plot linearity-mc
 
 all: layout sequence schematic signoff
 
@@ -117,10 +117,41 @@ scaling: layout
 	$(SIGNOFF) extract $(CONFIG) unary_cell bias
 	$(PYTHON) scripts/scaling.py --cells $(SCALING_CELLS) --corners $(SCALING_CORNERS) --out build/scaling
 
-# One operating point of the extracted block at full scale; outside CI
-block-op: layout
+# Full-scale operating point of the extracted block at each corner, each
+# switch's current summed in switching order into INL and DNL; outside CI.
+# The corners are independent, so make -j2 linearity runs two at a time.
+LINEARITY_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+LINEARITY_DIR := build/linearity
+
+linearity: linearity-netlist
+	$(MAKE) --no-print-directory $(LINEARITY_CORNERS:%=linearity-%)
+
+linearity-netlist: layout
 	$(SIGNOFF) extract $(CONFIG) dac10_msb
-	$(PYTHON) -m scripts.block_op --out build/block_op
+
+linearity-%:
+	$(PYTHON) -m scripts.block_bench --netlist build/extracted/dac10_msb.spice --corner $* \
+	  --out $(LINEARITY_DIR)/$*
+	$(PYTHON) -m rumgrid.measure.linearity $(LINEARITY_DIR)/$*/currents.csv \
+	  --curve $(LINEARITY_DIR)/$*/curve.csv
+
+# The same at tt over mismatch samples, seeds 1 to LINEARITY_SAMPLES, and the
+# distribution of INL and DNL
+LINEARITY_SAMPLES ?= 40
+LINEARITY_SEEDS = $(shell seq 1 $(LINEARITY_SAMPLES))
+
+linearity-mc: linearity-netlist
+	$(MAKE) --no-print-directory $(LINEARITY_SEEDS:%=linearity-sample-%)
+	$(PYTHON) -m rumgrid.measure.linearity $(LINEARITY_SEEDS:%=$(LINEARITY_DIR)/mc/%/currents.csv)
+
+linearity-sample-%:
+	$(PYTHON) -m scripts.block_bench --netlist build/extracted/dac10_msb.spice --corner tt \
+	  --seed $* --out $(LINEARITY_DIR)/mc/$*
+
+# INL and DNL against code at every corner that make linearity has run
+linearity-plot:
+	$(PYTHON) -m rumgrid.linearity_plot $(foreach corner,$(LINEARITY_CORNERS),\
+	  $(corner)=$(LINEARITY_DIR)/$(corner)/curve.csv) --out build/plots/linearity.png
 
 # Full-scale settling of the array bench at every corner and load, with and
 # without the drawn decoupling, and the COM and VBCAS cross-check at tt;

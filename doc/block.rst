@@ -62,12 +62,12 @@ Extraction and first operating point
 Signoff's rc extraction of the block gives 6,012 devices (1,456 npn13G2,
 4,544 rppd segments, 7 cmim, 5 sg13_lv_nmos), 111,829 wire resistors and
 88,674 capacitors on about 20,600 nodes, in 11 minutes on one core
-(``signoff extract`` of 2026-12-22). ``make block-op`` (outside CI) solves
-one operating point of that netlist with every switch on its D side, at tt
-and ss_hot on KLU, and prints the full-scale current and the time the
-operating point took. It starts VB0, VBCAS and every cell's tail and
-common node near their levels, as the benches do. This is the cost that
-the block's linearity benches are sized from.
+(``signoff extract`` of 2026-12-22). One operating point of that netlist
+with every switch on its D side, on KLU and one core, gives the full-scale
+current and the cost that the block's benches are sized from. It starts
+VB0, VBCAS and every cell's tail and common node near their levels, as the
+benches do. *Static linearity* gives it at every corner with ``make
+linearity``.
 
 ==========  ===============  ==============================
 Corner      Full scale (mA)  Operating point, one core (s)
@@ -76,6 +76,7 @@ tt          1.9908           475
 ss_hot      1.9810           435
 ==========  ===============  ==============================
 
-From ``python -m scripts.block_op`` on 2026-12-22, each corner on one core
+From the first version of that bench (``scripts/block_op.py``, since folded
+into ``scripts/block_bench.py``) on 2026-12-22, each corner on one core
 of its own. The lumped ``array_settle`` bench, with no wiring between the
 cells, gives 1.9951 and 1.9850 mA at the same corners, 0.2 % more.

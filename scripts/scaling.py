@@ -48,18 +48,25 @@ def read_corners(limits_path):
     return corners
 
 
-def corner_header(corner, kit_root):
-    """Model sections, temperature and parameters of one corner, as signoff writes them."""
+def corner_header(corner, kit_root, seed=None):
+    """Model sections, temperature and parameters of one corner, as signoff writes them.
+
+    A seed selects the kit's mismatch sections and draws that sample.
+    """
     try:
         process = corner["process"]
         lines = [f"* run at {corner['name']}, {corner['vdd']} V, {corner['temp']} C"]
         models = Path(kit_root) / MODELS
-        sections = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
-                    ("cornerRES.lib", f"res_{corner.get('res', 'typ')}"),
-                    ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}"),
-                    ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}"),
+        end = "" if seed is None else "_mismatch"
+        sections = [("cornerMOSlv.lib", f"mos_{process}{end}"),
+                    ("cornerMOShv.lib", f"mos_{process}{end}"),
+                    ("cornerRES.lib", f"res_{corner.get('res', 'typ')}{end}"),
+                    ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}{end}"),
+                    ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}{end}"),
                     ("cornerDIO.lib", f"dio_{process}")]
         lines += [f".lib {models / name} {section}" for name, section in sections]
+        if seed is not None:
+            lines.append(f".option seed={seed}")
         lines.append(f".temp {corner['temp']}")
         lines.append(f".param vdd={corner['vdd']}")
         lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]

@@ -39,6 +39,16 @@ def test_header(corners, corner, expected):
         assert line in header
 
 
+def test_header_with_a_seed_draws_mismatch(corners):
+    header = corner_header(corners["ss_hot"], "/kit", seed=7)
+    print(header)
+    for line in ["hbt_wcs_mismatch\n", "res_wcs_mismatch\n", "mos_ss_mismatch\n", "dio_ss\n",
+                 ".option seed=7\n"]:
+        assert line in header
+    assert "mismatch" not in corner_header(corners["ss_hot"], "/kit") and "seed" not in \
+        corner_header(corners["ss_hot"], "/kit")
+
+
 def test_header_without_process():
     with pytest.raises(ScalingError, match="no process"):
         corner_header({"name": "nokit", "vdd": 3.3, "temp": 27}, "/kit")

@@ -37,7 +37,7 @@ The project needs these on PATH, and the IHP SG13G2 kit in
 | ngspice | 45 | benches, on its KLU solver |
 | Magic, Netgen | 8.3.629, 1.5.321 | extraction and LVS inside `signoff` |
 | Python | 3.11, with NumPy and the `klayout` module | the library and its tests |
-| matplotlib | 3.11 | `make sequence-plots` and `make array-plot` |
+| matplotlib | 3.11 | `make sequence-plots`, `make array-plot` and `make linearity-plot` |
 
 `.ci/run` installs pytest, matplotlib and the `rumgrid` package itself with
 pip, and `make` and `diffutils` with apt-get where they are missing.
@@ -70,7 +70,7 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
-| `make block-op` | one operating point of the rc-extracted block at full scale, at tt and ss_hot, with its run time (not in CI) |
+| `make linearity` | full-scale operating point of the rc-extracted block at every corner, each switch's current, and the INL and DNL that they give in switching order (not in CI; `-j2` runs two corners at once) |
 | `make settle-study` | the array's full-scale settling at every corner and load with and without the decoupling, and the hand cross-check of the common-node dip and the VBCAS charge (not in CI) |
 
 The generators are in `rumgrid/cells/`, one function a primitive, and the
@@ -109,6 +109,6 @@ the array's placement, dummies, guard ring and checks in *Array layout*, its
 output trees, AVSS bands and trunk report in *Routing*, the
 full-scale settling of the array and its decoupling in *Full-scale settling
 and decoupling*, the block's floorplan, ports and sign-off in *Block
-dac10_msb*, and
-the review findings and what covers them in *Design review*, all under
+dac10_msb*, its INL, DNL and full scale from the extracted block in *Static
+linearity*, and the review findings and what covers them in *Design review*, all under
 `doc/`.
