@@ -71,6 +71,8 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
 | `make linearity` | full-scale operating point of the rc-extracted block at every corner, each switch's current, and the INL and DNL that they give in switching order (not in CI; `-j2` runs two corners at once) |
+| `make linearity-mc` | the same at tt over mismatch samples 1 to `LINEARITY_SAMPLES` (40), with the worst and mean INL and DNL and how many samples hold 0.5 LSB (not in CI) |
+| `make linearity-plot` | `build/plots/linearity.png`, INL and DNL against code at every corner that `make linearity` has run |
 | `make settle-study` | the array's full-scale settling at every corner and load with and without the decoupling, and the hand cross-check of the common-node dip and the VBCAS charge (not in CI) |
 
 The generators are in `rumgrid/cells/`, one function a primitive, and the
