@@ -117,9 +117,9 @@ scaling: layout
 	$(SIGNOFF) extract $(CONFIG) unary_cell bias
 	$(PYTHON) scripts/scaling.py --cells $(SCALING_CELLS) --corners $(SCALING_CORNERS) --out build/scaling
 
-# Full-scale operating point of the extracted block at each corner, each
-# switch's current summed in switching order into INL and DNL; outside CI.
-# The corners are independent, so make -j2 linearity runs two at a time.
+# The linearity bench of signoff at each corner, outside signoff: each
+# switch's current summed in switching order into INL and DNL, and the
+# VB0 - AVSS spread. The corners are independent, so make -j2 runs two at a time.
 LINEARITY_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
 LINEARITY_DIR := build/linearity
 
@@ -130,10 +130,8 @@ linearity-netlist: layout
 	$(SIGNOFF) extract $(CONFIG) dac10_msb
 
 linearity-%:
-	$(PYTHON) -m scripts.block_bench --netlist build/extracted/dac10_msb.spice --corner $* \
+	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner $* \
 	  --out $(LINEARITY_DIR)/$*
-	$(PYTHON) -m rumgrid.measure.linearity $(LINEARITY_DIR)/$*/currents.csv \
-	  --curve $(LINEARITY_DIR)/$*/curve.csv
 
 # The same at tt over mismatch samples, seeds 1 to LINEARITY_SAMPLES, and the
 # distribution of INL and DNL
@@ -145,7 +143,7 @@ linearity-mc: linearity-netlist
 	$(PYTHON) -m rumgrid.measure.linearity $(LINEARITY_SEEDS:%=$(LINEARITY_DIR)/mc/%/currents.csv)
 
 linearity-sample-%:
-	$(PYTHON) -m scripts.block_bench --netlist build/extracted/dac10_msb.spice --corner tt \
+	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner tt \
 	  --seed $* --out $(LINEARITY_DIR)/mc/$*
 
 # INL and DNL against code at every corner that make linearity has run

@@ -2,23 +2,15 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
-MODELS = Path("libs.tech") / "ngspice" / "models"
-ANALYSIS_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
-CURRENT_LINE = re.compile(r"^ifs_ua = (\S+)\s*$", re.MULTILINE)
+from rumgrid import spice
+from rumgrid.spice import ANALYSIS_LINE, SpiceError
 
 
-class ScalingError(Exception):
+class ScalingError(SpiceError):
     pass
 
 
@@ -30,49 +22,6 @@ class Timing:
     tran_s: float
     wall_s: float
     ifs_ua: float
-
-
-# Corner header
-
-def read_corners(limits_path):
-    path = Path(limits_path)
-    if not path.is_file():
-        raise ScalingError(f"no limits file {path}")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ScalingError(f"{path}: {error}") from error
-    corners = {corner.get("name"): corner for corner in limits.get("corner", [])}
-    if not corners:
-        raise ScalingError(f"{path} names no corner")
-    return corners
-
-
-def corner_header(corner, kit_root, seed=None):
-    """Model sections, temperature and parameters of one corner, as signoff writes them.
-
-    A seed selects the kit's mismatch sections and draws that sample.
-    """
-    try:
-        process = corner["process"]
-        lines = [f"* run at {corner['name']}, {corner['vdd']} V, {corner['temp']} C"]
-        models = Path(kit_root) / MODELS
-        end = "" if seed is None else "_mismatch"
-        sections = [("cornerMOSlv.lib", f"mos_{process}{end}"),
-                    ("cornerMOShv.lib", f"mos_{process}{end}"),
-                    ("cornerRES.lib", f"res_{corner.get('res', 'typ')}{end}"),
-                    ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}{end}"),
-                    ("cornerHBT.lib", f"hbt_{corner.get('hbt', 'typ')}{end}"),
-                    ("cornerDIO.lib", f"dio_{process}")]
-        lines += [f".lib {models / name} {section}" for name, section in sections]
-        if seed is not None:
-            lines.append(f".option seed={seed}")
-        lines.append(f".temp {corner['temp']}")
-        lines.append(f".param vdd={corner['vdd']}")
-        lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
-    except KeyError as error:
-        raise ScalingError(f"corner {corner.get('name')} has no {error.args[0]}") from error
-    return "\n".join(lines) + "\n"
 
 
 # Deck
@@ -135,10 +84,11 @@ def read_log(text, source):
         raise ScalingError(f"{source}: expected 2 analysis times, found {len(totals)}")
     if not 0 <= totals[0] <= totals[1] or not all(map(math.isfinite, totals)):
         raise ScalingError(f"{source}: analysis times {totals} do not grow")
-    currents = CURRENT_LINE.findall(text)
-    if len(currents) != 1:
-        raise ScalingError(f"{source}: expected one ifs_ua line, found {len(currents)}")
-    return totals[0], totals[1] - totals[0], float(currents[0])
+    try:
+        current = spice.printed(text, ["ifs_ua"], source)["ifs_ua"]
+    except SpiceError as error:
+        raise ScalingError(str(error)) from None
+    return totals[0], totals[1] - totals[0], current
 
 
 def fit_growth(points):
@@ -157,25 +107,11 @@ def fit_growth(points):
 
 # Runs
 
-def run_case(cells, corner, header, netlists, folder, spiceinit, timeout):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    deck = folder / "deck.sp"
-    deck.write_text(write_deck(cells, header, netlists))
+def run_case(cells, corner, header, netlists, folder, init, timeout):
     print(f"scaling: {cells} cells at {corner} in {folder}", flush=True)
-    started = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout, env=dict(os.environ, PDK=KIT))
-    except subprocess.TimeoutExpired as error:
-        raise ScalingError(f"{deck} took over {timeout} s") from error
-    wall = time.monotonic() - started
-    text = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(text)
-    if result.returncode:
-        raise ScalingError(f"{deck}: ngspice exited {result.returncode}")
-    op_s, tran_s, ifs_ua = read_log(text, folder / "ngspice.log")
-    return Timing(cells, corner, op_s, tran_s, wall, ifs_ua)
+    result = spice.run(folder, write_deck(cells, header, netlists), timeout, init)
+    op_s, tran_s, ifs_ua = read_log(result.text, folder / "ngspice.log")
+    return Timing(cells, corner, op_s, tran_s, result.wall_s, ifs_ua)
 
 
 def table(timings):
@@ -200,13 +136,9 @@ def main(argv=None):
 
     try:
         counts = [int(text) for text in args.cells.split(",")]
-        corners = read_corners(args.limits)
-        kit_root = Path(os.environ.get("PDK_ROOT", "")) / KIT
-        spiceinit = kit_root / "libs.tech" / "ngspice" / ".spiceinit"
-        if not os.environ.get("PDK_ROOT") or not spiceinit.is_file():
-            raise ScalingError(f"no {KIT} kit under PDK_ROOT ({spiceinit} is missing)")
-        if shutil.which("ngspice") is None:
-            raise ScalingError("ngspice is not on PATH")
+        corners = spice.read_corners(args.limits)
+        kit_root = spice.kit_root()
+        init = spice.spiceinit(kit_root)
         netlists = [Path(path) for path in args.netlists.split(",")]
         missing = [str(path) for path in netlists if not path.is_file()]
         if missing:
@@ -217,10 +149,10 @@ def main(argv=None):
         for name in args.corners.split(","):
             if name not in corners:
                 raise ScalingError(f"no corner {name} in {args.limits}")
-            header = corner_header(corners[name], kit_root)
+            header = spice.corner_header(corners[name], kit_root)
             for cells in counts:
                 folder = Path(args.out) / f"{name}_{cells}"
-                timings.append(run_case(cells, name, header, netlists, folder, spiceinit,
+                timings.append(run_case(cells, name, header, netlists, folder, init,
                                         args.timeout))
                 print(table(timings[-1:]).splitlines()[1], flush=True)
 

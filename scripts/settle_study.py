@@ -2,20 +2,15 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from rumgrid import spice
 from rumgrid.measure import MeasureError
 from rumgrid.measure.charge import coupling, excursion, net_capacitance, peak_charge, slewed_dip
 from rumgrid.measure.settle import find_plot, measure_edges
-from scripts.scaling import KIT, ScalingError, corner_header, read_corners
 
 BENCH = Path("benches/array_settle.sp")
 EDGES = (1e-9, 4e-9)
@@ -25,7 +20,6 @@ MIM_FF_PER_UM2 = 1.5
 CELLS = 63
 LUMPED_START = "* one unary cell with its own drivers, its bias and output currents sensed"
 BANK_START = "* the binary bank, every bit stepping with the cells"
-FULL_SCALE_LINE = re.compile(r"^ifs_ma = (\S+)\s*$", re.MULTILINE)
 # Device capacitances on COM, from the op. The cascode's base-collector ones
 # (VBIC: intrinsic, extrinsic and the parasitic pnp's emitter junction, which
 # joins the same nodes) also couple COM to VBCAS; cbcp is its collector to
@@ -35,11 +29,9 @@ SWITCHES = ("xsw_xqp", "xsw_xqn")
 BASE_COLLECTOR = ("cbc", "cbcx", "cbep")
 PROBES = {CASCODE: BASE_COLLECTOR + ("cbcp",), SWITCHES[0]: ("cbe", "cbex"),
           SWITCHES[1]: ("cbe", "cbex")}
-PROBE_LINE = re.compile(r"^@q\.xu\.(\w+)\.qnpn13g2\[(\w+)\] = (\S+)\s*$", re.MULTILINE)
 BOLTZMANN_OVER_Q = 8.617333e-5
 # vh - vl of the bench's drive levels
 DRIVE_SWING = 0.4
-ANALYSIS_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 
 
 class StudyError(Exception):
@@ -68,6 +60,10 @@ class Outcome:
 
 
 # Deck
+
+def probe_name(device, name):
+    return f"@q.xu.{device}.qnpn13g2[{name}]"
+
 
 def decoupling_lines(decoupling):
     """Lines that stand for the bench's decoupling instance."""
@@ -127,13 +123,13 @@ def bench_body(text, decoupling, form):
 
 def write_deck(case, corner, kit_root, netlists, bench_text, probe=False):
     corner = dict(corner, params=dict(corner.get("params", {}), rload=case.rload))
-    header = corner_header(corner, kit_root)
+    header = spice.corner_header(corner, kit_root)
     includes = "".join(f".include {Path(path).resolve()}\n" for path in netlists)
     body = bench_body(bench_text, case.decoupling, case.form)
     if probe:
         if "\nop\n" not in body:
             raise StudyError(f"{BENCH} has no op line to probe after")
-        prints = " ".join(f"@q.xu.{device}.qnpn13g2[{name}]"
+        prints = " ".join(probe_name(device, name)
                           for device, names in PROBES.items() for name in names)
         body = body.replace("\nop\n", f"\nop\nprint {prints}\n", 1)
     return (f"* {case.name}: full-scale step of the array on the bias block\n" + header
@@ -142,22 +138,14 @@ def write_deck(case, corner, kit_root, netlists, bench_text, probe=False):
 
 # Runs
 
-def read_log(text, source):
-    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
-    if errors:
-        raise StudyError(f"{source}: {errors[0]}")
-    values = FULL_SCALE_LINE.findall(text)
-    if len(values) != 1:
-        raise StudyError(f"{source}: expected one ifs_ma line, found {len(values)}")
-    return float(values[0])
-
-
 def cross_check(folder, text, corner, extracted_cell, full_scale):
     """COM dip and the charge one cell pushes into VBCAS on the rising edge, by hand and simulated."""
-    printed = {(device, name): float(number) for device, name, number in PROBE_LINE.findall(text)}
-    wanted = {(device, name) for device, names in PROBES.items() for name in names}
-    if set(printed) != wanted:
-        raise StudyError(f"{folder}: the op printed {sorted(printed)}, not {sorted(wanted)}")
+    wanted = [(device, name) for device, names in PROBES.items() for name in names]
+    try:
+        values = spice.printed(text, [probe_name(*pair) for pair in wanted], folder)
+    except MeasureError as error:
+        raise StudyError(str(error)) from None
+    printed = {pair: values[probe_name(*pair)] for pair in wanted}
     netlist = Path(extracted_cell).read_text()
     wire = coupling(netlist, "com", "VBCAS")
     bridge = sum(printed[CASCODE, name] for name in BASE_COLLECTOR)
@@ -205,24 +193,15 @@ def cross_check(folder, text, corner, extracted_cell, full_scale):
 
 def run_case(case, corner, kit_root, netlists, bench_text, out, timeout, probe=None):
     folder = Path(out) / case.name
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(write_deck(case, corner, kit_root, netlists, bench_text,
-                                               probe=probe is not None))
+    deck = write_deck(case, corner, kit_root, netlists, bench_text, probe=probe is not None)
     print(f"settle_study: running {case.name}", flush=True)
-    started = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout, env=dict(os.environ, PDK=KIT))
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{case.name} took over {timeout} s") from None
-    run_s = time.monotonic() - started
-    text = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(text)
-    if result.returncode:
-        raise StudyError(f"{case.name}: ngspice exited {result.returncode}")
-    ifs_ma = read_log(text, folder / "ngspice.log")
+        result = spice.run(folder, deck, timeout, spice.spiceinit(kit_root))
+    except MeasureError as error:
+        raise StudyError(f"{case.name}: {error}") from None
+    text, run_s = result.text, result.wall_s
     try:
+        ifs_ma = spice.printed(text, ["ifs_ma"], folder / "ngspice.log")["ifs_ma"]
         rise, fall = measure_edges(folder / "tran.raw", "idiff", folder / "op_low.raw",
                                    folder / "op_high.raw", list(EDGES), FRACTION)
         if probe is not None:
@@ -264,12 +243,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        corners = read_corners(args.limits)
-        kit_root = Path(os.environ.get("PDK_ROOT", "")) / KIT
-        if not (kit_root / "libs.tech" / "ngspice" / ".spiceinit").is_file():
-            raise StudyError(f"no {KIT} kit under PDK_ROOT")
-        if shutil.which("ngspice") is None:
-            raise StudyError("ngspice is not on PATH")
+        corners = spice.read_corners(args.limits)
+        kit_root = spice.kit_root()
         cells = ["bias", "unary_cell", "binary_bank"]
         if "cell" in args.decoupling.split(","):
             cells.append("decoupling")
@@ -301,7 +276,7 @@ def main(argv=None):
                 outcomes.append(future.result())
                 print(table(outcomes[-1:]).splitlines()[-1], flush=True)
         print(table(outcomes))
-    except (StudyError, ScalingError, ValueError) as error:
+    except (StudyError, MeasureError, ValueError) as error:
         print(f"settle_study: {error}")
         return 1
     return 0

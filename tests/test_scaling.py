@@ -1,4 +1,4 @@
-"""Scaling run: corner header, deck, log reading and growth fit"""
+"""Scaling run: deck, log reading and growth fit"""
 
 import math
 import os
@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from scripts.scaling import (ScalingError, corner_header, fit_growth, read_corners, read_log,
-                             run_case, write_deck)
+from rumgrid.spice import corner_header, read_corners
+from scripts.scaling import ScalingError, fit_growth, read_log, run_case, write_deck
 
 ROOT = Path(__file__).parent.parent
 LIMITS = ROOT / "signoff" / "dac10_msb.limits.toml"
@@ -23,54 +23,6 @@ Total analysis time (seconds) = 8.75
 @pytest.fixture
 def corners():
     return read_corners(LIMITS)
-
-
-# Corner header
-
-@pytest.mark.parametrize("corner, expected", [
-    ("tt", ["/kit/libs.tech/ngspice/models/cornerRES.lib res_typ", "cornerHBT.lib hbt_typ",
-            "cornerMOSlv.lib mos_tt", ".temp 27\n", ".param vdd=3.3\n", ".param rdrive=500\n"]),
-    ("ss_hot", ["cornerHBT.lib hbt_wcs", "cornerDIO.lib dio_ss", ".temp 125\n",
-                ".param vdd=3.0\n"]),
-])
-def test_header(corners, corner, expected):
-    header = corner_header(corners[corner], "/kit")
-    for line in expected:
-        assert line in header
-
-
-def test_header_with_a_seed_draws_mismatch(corners):
-    header = corner_header(corners["ss_hot"], "/kit", seed=7)
-    print(header)
-    for line in ["hbt_wcs_mismatch\n", "res_wcs_mismatch\n", "mos_ss_mismatch\n", "dio_ss\n",
-                 ".option seed=7\n"]:
-        assert line in header
-    assert "mismatch" not in corner_header(corners["ss_hot"], "/kit") and "seed" not in \
-        corner_header(corners["ss_hot"], "/kit")
-
-
-def test_header_without_process():
-    with pytest.raises(ScalingError, match="no process"):
-        corner_header({"name": "nokit", "vdd": 3.3, "temp": 27}, "/kit")
-
-
-def test_corners_missing_file(tmp_path):
-    with pytest.raises(ScalingError, match="no limits file"):
-        read_corners(tmp_path / "absent.toml")
-
-
-def test_corners_garbled(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text("[[corner]\nname = tt\n")
-    with pytest.raises(ScalingError):
-        read_corners(path)
-
-
-def test_corners_none(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('kind = "analog"\n')
-    with pytest.raises(ScalingError, match="no corner"):
-        read_corners(path)
 
 
 # Deck
@@ -127,7 +79,7 @@ def test_log_error_line():
 
 
 def test_log_without_current():
-    with pytest.raises(ScalingError, match="ifs_ua"):
+    with pytest.raises(ScalingError, match="ifs_ua printed 0 times"):
         read_log(GOOD_LOG.replace("ifs_ua = 6.242902e+01\n", ""), "no current")
 
 

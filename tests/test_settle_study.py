@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from scripts.settle_study import (BENCH, CELLS, PROBES, PROBE_LINE, StudyError, bench_body,
+from scripts.settle_study import (BENCH, CELLS, PROBES, StudyError, bench_body,
                                   cross_check, decoupling_lines)
 
 TEXT = BENCH.read_text()
@@ -62,7 +62,6 @@ def test_bench_without_decoupling_line_fails():
 def test_cross_check_needs_every_probe(tmp_path):
     printed = "\n".join(f"@q.xu.{device}.qnpn13g2[{name}] = 1e-15"
                         for device, names in PROBES.items() for name in names)
-    assert len(PROBE_LINE.findall(printed)) == sum(len(names) for names in PROBES.values())
     short = "\n".join(printed.splitlines()[1:])
     with pytest.raises(StudyError):
         cross_check(tmp_path, short, {"name": "tt", "temp": 27, "params": {"tedge": 5e-11}},

@@ -1,0 +1,291 @@
+"""Full-scale operating point of the extracted dac10_msb"""
+
+import fcntl
+import hashlib
+import json
+import re
+from collections import defaultdict
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from rumgrid import spice
+from rumgrid.measure import MeasureError
+from rumgrid.measure.avss import parse_netlist
+
+CELLS = 63
+BITS = 4
+SUBCKT = "dac10_msb"
+# ports of the block in the order of its subckt line up to the switches
+PORTS = {"avdd": "avdd", "avss": "0", "iref": "iref", "ioutp": "ioutp", "ioutn": "ioutn"}
+TAIL = re.compile(r"xarray_x(\d+)_tail(__\S*)?$")
+NETLIST_MARK = "@NETLIST@"
+
+
+class BenchError(MeasureError):
+    pass
+
+
+# Switch probes
+
+def switch_devices(text, subckt=SUBCKT):
+    """The D-side switch of every unary cell and bit, by the pin on its base.
+
+    Each is returned as the ngspice name of its Q device under instance
+    xblock. The collector must be IOUTP, because the probe is the current
+    that the switch steers to the output.
+    """
+    body = re.search(rf"(?ims)^\.subckt\s+{subckt}\b.*?^\.ends", text)
+    if not body:
+        raise BenchError(f"no subcircuit {subckt} in the netlist")
+    wanted = {f"D{k}": f"U{k}" for k in range(1, CELLS + 1)}
+    wanted |= {f"B{bit}": f"B{bit}" for bit in range(BITS)}
+    found = {}
+    for line in body[0].splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or "npn13g2" not in map(str.lower, words):
+            continue
+        collector, base = words[1], words[2]
+        if base.upper() not in wanted:
+            continue
+        name = wanted[base.upper()]
+        if collector.upper() != "IOUTP":
+            raise BenchError(f"switch {words[0]} on {base} has its collector on {collector}, not IOUTP")
+        if name in found:
+            raise BenchError(f"two switches on {base}: {found[name]} and {words[0]}")
+        found[name] = words[0]
+    missing = [name for name in wanted.values() if name not in found]
+    if missing:
+        raise BenchError(f"no D-side switch for {', '.join(missing[:6])}"
+                         f"{' and more' if len(missing) > 6 else ''}")
+    return {name: f"@q.xblock.{device.lower()}.qnpn13g2[ic]" for name, device in found.items()}
+
+
+# Leg ends
+
+def leg_nodes(text, source="netlist"):
+    """Base nodes and AVSS ends of each unary cell's legs, by sequence number.
+
+    A leg device is an npn13G2 whose collector is a piece of the cell's tail.
+    Its AVSS end is every AVSS piece reached from its emitter through
+    resistors alone (the rppd chain and the wires).
+    """
+    netlist = parse_netlist(text, source)
+    neighbours = defaultdict(set)
+    for resistor in netlist.resistors:
+        neighbours[resistor.first].add(resistor.second)
+        neighbours[resistor.second].add(resistor.first)
+    for device in netlist.devices:
+        if device.model == "rppd" and len(device.nodes) >= 2:
+            neighbours[device.nodes[0]].add(device.nodes[1])
+            neighbours[device.nodes[1]].add(device.nodes[0])
+
+    bases, emitters = defaultdict(set), defaultdict(set)
+    for device in netlist.devices:
+        if device.model != "npn13g2" or len(device.nodes) < 3:
+            continue
+        match = TAIL.match(device.nodes[0])
+        if match:
+            bases[int(match.group(1))].add(device.nodes[1])
+            emitters[int(match.group(1))].add(device.nodes[2])
+
+    missing = [number for number in range(1, CELLS + 1) if number not in bases]
+    if missing:
+        raise BenchError(f"{source}: no leg devices on the tail of cell "
+                         f"{', '.join(map(str, missing[:6]))}")
+    cells = {}
+    for number in range(1, CELLS + 1):
+        ends = set()
+        for emitter in emitters[number]:
+            ends |= avss_ends(emitter, neighbours)
+        if not ends:
+            raise BenchError(f"{source}: the legs of cell {number} reach no AVSS piece "
+                             f"through resistors")
+        cells[number] = (sorted(bases[number]), sorted(ends))
+    return cells
+
+
+def is_avss(node):
+    return node == "avss" or node.startswith("avss__")
+
+
+def avss_ends(start, neighbours):
+    seen, stack, ends = {start}, [start], set()
+    while stack:
+        node = stack.pop()
+        for other in neighbours[node]:
+            if is_avss(other):
+                ends.add(other)
+            elif other not in seen:
+                seen.add(other)
+                stack.append(other)
+    return ends
+
+
+def deck_node(node):
+    """The deck's name of a node of the block."""
+    node = node.lower()
+    return PORTS.get(node, f"xblock.{node}")
+
+
+def spread_names(cells):
+    """The voltages to print for the bias spread, without repeats."""
+    nodes = {node for bases, ends in cells.values() for node in bases + ends}
+    return sorted(f"v({deck_node(node)})" for node in nodes if deck_node(node) != "0")
+
+
+def bias_spread(cells, volts):
+    """Each cell's VB0 at its legs' bases less AVSS at their resistor ends, mean over its legs."""
+    def value(node):
+        name = deck_node(node)
+        return 0.0 if name == "0" else volts[f"v({name})"]
+
+    offsets = {}
+    for number, (bases, ends) in cells.items():
+        base = sum(value(node) for node in bases) / len(bases)
+        offsets[number] = base - sum(value(node) for node in ends) / len(ends)
+    return offsets
+
+
+# Deck
+
+def starts():
+    """Node sets near the levels of the bias and every tail and common node.
+
+    From zero the tails and common nodes hang on gmin alone.
+    """
+    nodes = ["v(xblock.vb0)=1.3", "v(xblock.vbcas)=2.2", "v(iref)=2.2",
+             "v(xblock.xbias_n)=2.85", "v(xblock.xbias_xd)=2.2"]
+    nodes += [f"v(xblock.xarray_x{k}_tail)=1.4 v(xblock.xarray_x{k}_com)={{vdd-1.1}}"
+              for k in range(1, CELLS + 1)]
+    nodes += [f"v(xblock.xarray_xbank_t{bit})=1.4 v(xblock.xarray_xbank_com{bit})={{vdd-1.1}}"
+              for bit in range(BITS)]
+    return nodes
+
+
+def write_deck(header, netlist, probes, voltages=()):
+    """Every switch on its D side, both outputs to AVDD through rload and a sense source."""
+    high = [f"D{k}" for k in range(1, CELLS + 1)] + [f"B{bit}" for bit in range(BITS)]
+    low = [f"DB{k}" for k in range(1, CELLS + 1)] + [f"BB{bit}" for bit in range(BITS)]
+    switches = [name for k in range(1, CELLS + 1) for name in (f"D{k}", f"DB{k}")]
+    switches += [f"B{bit}" for bit in range(BITS)] + [f"BB{bit}" for bit in range(BITS)]
+    lines = [
+        "* dac10_msb at full scale, extracted", header.rstrip(),
+        f".include {netlist}",
+        ".param vh={vdd-0.35} vl={vdd-0.75}",
+        "VDD AVDD 0 {vdd}",
+        "IREF AVDD IREF {iref}",
+        "VH HI 0 {vh}",
+        "VL LO 0 {vl}",
+        "VSP AVDD OP 0",
+        "RLP OP IOUTP {rload}",
+        "VSN AVDD ON 0",
+        "RLN ON IOUTN {rload}",
+    ]
+    lines += [f"R{name} HI {name} {{rdrive}}" for name in high]
+    lines += [f"R{name} LO {name} {{rdrive}}" for name in low]
+    lines.append("XBLOCK AVDD 0 IREF IOUTP IOUTN " + " ".join(switches) + f" {SUBCKT}")
+    lines.append(".options reltol=1e-5 klu")
+    nodes = starts()
+    lines += [".nodeset " + " ".join(nodes[i:i + 4]) for i in range(0, len(nodes), 4)]
+
+    lines += [".control", "set num_threads=1", "op",
+              "let ioutp_a = i(vsp)", "let ioutn_a = i(vsn)", "print ioutp_a ioutn_a"]
+    lines += [f"print {probe}" for probe in probes.values()]
+    lines += [f"print {name}" for name in voltages]
+    lines += ["rusage totiter", "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+AIDS = ("KLU, reltol 1e-5, one thread; node sets on VB0, VBCAS, IREF, two bias nodes and the "
+        f"tail and common node of every cell and bit ({5 + 2 * (CELLS + BITS)} nodes); "
+        "no stepping asked for")
+
+
+# Solve
+
+@dataclass
+class Solution:
+    currents: dict
+    ioutp_a: float
+    ioutn_a: float
+    offsets: dict
+    iterations: int
+    stepping: list
+    analysis_s: float
+    wall_s: float
+    folder: str
+
+
+def check_sum(currents, total_out, tolerance=1e-4):
+    """The probes must add up to the sensed IOUTP current, else a probe is missing or misnamed."""
+    total = sum(currents.values())
+    if abs(total - total_out) > tolerance * abs(total_out):
+        raise BenchError(f"the switches carry {total * 1e3:.6f} mA but IOUTP "
+                         f"{total_out * 1e3:.6f} mA")
+    return total
+
+
+def solve(netlist, header, folder, timeout, init=None):
+    """One full-scale operating point: each switch's current and each cell's bias offset."""
+    text = Path(netlist).read_text()
+    probes = switch_devices(text)
+    cells = leg_nodes(text, str(netlist))
+    voltages = spread_names(cells)
+    deck = write_deck(header, Path(netlist).resolve(), probes, voltages)
+    print(f"block_op: {len(probes)} switch probes, {len(voltages)} bias nodes, solving in "
+          f"{folder}", flush=True)
+    result = spice.run(folder, deck, timeout, init)
+    values = spice.printed(result.text, ["ioutp_a", "ioutn_a"] + list(probes.values()) + voltages,
+                           f"{folder}/ngspice.log")
+    currents = {name: values[probe] for name, probe in probes.items()}
+    check_sum(currents, values["ioutp_a"])
+    return Solution(currents=currents, ioutp_a=values["ioutp_a"], ioutn_a=values["ioutn_a"],
+                    offsets=bias_spread(cells, values), iterations=result.iterations,
+                    stepping=result.stepping, analysis_s=result.analysis_s, wall_s=result.wall_s,
+                    folder=str(folder))
+
+
+def shared_solve(netlist, header, share, tag, timeout, init=None):
+    """Solve once for every bench that asks with the same netlist and header.
+
+    The run and its result sit in `share` under a key of the header and the
+    netlist's text. A lock makes a second bench wait for the first one's
+    result instead of solving again.
+    """
+    digest = hashlib.sha256(header.encode())
+    digest.update(Path(netlist).read_bytes())
+    key = f"{tag}_{digest.hexdigest()[:16]}"
+    share = Path(share)
+    share.mkdir(parents=True, exist_ok=True)
+    stored = share / key / "solution.json"
+    with open(share / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            data = json.loads(stored.read_text())
+            data["offsets"] = {int(number): value for number, value in data["offsets"].items()}
+            print(f"block_op: the operating point solved in {share / key} serves this bench too",
+                  flush=True)
+            return Solution(**data)
+        solution = solve(netlist, header, share / key, timeout, init)
+        stored.parent.mkdir(parents=True, exist_ok=True)
+        stored.write_text(json.dumps(asdict(solution), indent=1) + "\n")
+    return solution
+
+
+def report(solution, corner):
+    """Lines on the operating point's cost and its aids."""
+    stepping = (", ".join(solution.stepping) + " stepping ran") if solution.stepping \
+        else "no gmin or source stepping"
+    return [f"block_op: {corner}: {solution.iterations} Newton iterations, {stepping}, "
+            f"analysis {solution.analysis_s:.1f} s, run {solution.wall_s:.1f} s",
+            f"block_op: aids: {AIDS}"]
+
+
+def write_currents(path, currents):
+    lines = ["name,amps"] + [f"{name},{value:.12e}" for name, value in currents.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_offsets(path, offsets):
+    lines = ["cell,offset_v"] + [f"{number},{offsets[number]:.9e}" for number in sorted(offsets)]
+    Path(path).write_text("\n".join(lines) + "\n")
