@@ -36,7 +36,7 @@ schematic:
 	$(PYTHON) -m rumgrid.schematic --placement $(PLACEMENT) --out build/schematic/dac10_msb.spice \
 	  --name dac10_msb
 
-# Own checks on the array's GDS (needs make layout first)
+# Own checks on the array's GDS (needs make layout first) and on the block's schematic
 check-layout:
 	$(PYTHON) -m rumgrid.checks.dummy_row $(ARRAY_GDS)
 	$(PYTHON) -m rumgrid.checks.guard_ring $(ARRAY_GDS)
@@ -44,6 +44,7 @@ check-layout:
 	$(PYTHON) -m rumgrid.checks.tree_resistance $(GDS_DIR)/routed_array.gds --report build/route/trunks.csv
 	$(PYTHON) -m rumgrid.checks.order $(GDS_DIR)/routed_array.gds --placement $(PLACEMENT)
 	$(PYTHON) -m rumgrid.checks.emitters $(GDS_DIR)/dac10_msb.gds
+	$(PYTHON) -m rumgrid.checks.base_emitter cells/dac10_msb.spice --top dac10_msb
 
 # Pictures of the drawn array and of the routed one, read back from their GDS
 array-plot:

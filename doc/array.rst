@@ -49,14 +49,15 @@ stress and implant edges at the npn13G2) act over a micrometre or two.
 Each dummy piece holds every device of a unary cell that reaches into the
 7.0 um band beside the grid, at its place in the cell, and its outline is
 that band grown to hold those devices whole (``rumgrid/cells/dummy.py``).
-The pieces are therefore thinner than a slot:
+The pieces are therefore thinner than a slot. Those below the grid grow
+further, away from it, to hold the rppd that ties their emitters:
 
 =============  ================  =====================================================
 Piece          Size (um)         Devices
 =============  ================  =====================================================
 left           7.1 x 59.41       the sixth leg: three npn13G2 and its rppd chain
 right          10.35 x 59.41     the first leg and the cascode npn13G2
-below          42.6 x 7.11       the cascode and switch-pair npn13G2 row
+below          42.6 x 10.64      the cascode and switch-pair npn13G2 row
 above          42.6 x 30.78      the six legs' rppd chains (60 segments)
 corners        as their row      upper right: first leg's chain; upper left: sixth
                and column        leg's chain; lower right: cascode; lower left: none
@@ -66,12 +67,37 @@ The row above is the only deep one, because the cell's lowest 7 um is its
 resistor field, and its segments are drawn whole (29.25 um) rather than cut
 short, so they are the same devices as the legs'.
 
-No dummy carries current. Every npn13G2 has its base and collector bars and
-its emitter strapped to its own ring rail, and every rppd segment has both
-heads on one AVSS bar. Both kinds are shorted devices, which signoff's lvs
-drops. The dummies' Metal1 differs from the cell's: the leg rails are left
-out, so that no dummy metal meets the array's VB0 rails at the edges. Each
-dummy's ring rail meets the array's AVSS row rail at the grid's side edges.
+No dummy carries current. Every dummy npn13G2 is off, with its base and
+collector bars strapped to its own ring rail (AVSS) and its emitter taken to
+AVSS through rppd. Base and emitter must not share a net, because the kit's
+VBIC model then returns a NaN temperature in ngspice's first Newton steps at
+27 C, and the block's operating point falls back to gmin stepping.
+
+=============  ==============================================================
+Piece          Emitter tie
+=============  ==============================================================
+left, right    the leg's three emitters on the head of its own chain of ten
+               segments, the far end on AVSS, as in a working leg; on the
+               right the cascode's emitter joins them in Metal2
+below          the three emitters on a Metal2 bus to one straight rppd
+               (w = 0.5 um, l = 2 um) hung under the cascode, whose lower
+               head rises to the ring rail
+lower right    the cascode's emitter on the same 2 um segment
+above, upper   no npn13G2; every rppd segment has both heads on one AVSS bar
+corners
+=============  ==============================================================
+
+The 2 um segment lies wholly beyond the 7.0 um band, with its implants
+0.31 um (EXTB.c) below the npn13G2's pSD, which makes the pieces below the
+grid 3.53 um deeper than the band alone. The operating point of each tie
+alone converges directly at 27 C and -40 C (``tests/test_dummy_tie.py``).
+
+The segments of the pieces above are shorted devices, which signoff's lvs
+drops. The tied dummies are not, so ``cells/unary_array.spice`` lists them
+and ``cells/routed_array.spice`` lists the shorted segments as well. The
+dummies' Metal1 differs from the cell's: the leg rails are left out, so
+that no dummy metal meets the array's VB0 rails at the edges. Each dummy's
+ring rail meets the array's AVSS row rail at the grid's side edges.
 
 Guard ring
 ----------
@@ -100,14 +126,14 @@ Area
 ===========================================  ==================================
 Item                                         Area
 ===========================================  ==================================
-Array with dummies and ring                  361.59 x 516.51 um, 186,765 um2
+Array with dummies and ring                  361.59 x 520.04 um, 188,041 um2
 64 slots alone                               340.8 x 475.28 um, 161,975 um2
 Bias block                                   3,216 um2
 Decoupling of VB0 and VBCAS, 9.96 pF each    48.2 x 289.5 um, 13,954 um2
-Block estimate                               203,935 um2 (0.204 mm2)
+Block estimate                               205,211 um2 (0.205 mm2)
 ===========================================  ==================================
 
-The estimate leaves about 96,000 um2 of the 0.3 mm2 limit for the space
+The estimate leaves about 95,000 um2 of the 0.3 mm2 limit for the space
 between the bias and the array and for the pins. *Full-scale settling and
 decoupling* says where the capacitors sit.
 Full-size dummy slots would have made the array alone 0.253 mm2.
@@ -134,6 +160,17 @@ Check                               Fails when
                                     outside every slot
 ==================================  ==========================================================
 
+``make check-layout`` also runs ``rumgrid.checks.base_emitter`` on
+``cells/dac10_msb.spice``. It flattens the netlist below the named
+subcircuit and fails when any npn13G2 has its base and emitter on one net,
+naming the first few. A netlist that cannot be read, a missing subcircuit
+and one without npn13G2 fail as well (exit 2). It reads the flat netlist of
+``signoff extract`` too, for example:
+
+.. code-block:: sh
+
+   python -m rumgrid.checks.base_emitter build/extracted/dac10_msb.spice --top dac10_msb
+
 Two planted faults hold the first two checks to their task. Each is a patch
 to the placer that signoff applies to a copy, rebuilds with ``make layout``
 and runs ``make check-layout`` on:
@@ -153,5 +190,5 @@ Sign-off
 signoff's drc, lvs and pex. The kit's KLayout LVS deck is not run on it
 (``make lvs-klayout`` leaves it out), because the deck takes the output
 pieces as separate nets. ``routed_array`` (*Routing*) takes its place
-there, with the dummies listed in its schematic, because that deck keeps
-shorted devices where signoff's lvs drops them.
+there, with the shorted dummy segments listed in its schematic too,
+because that deck keeps shorted devices where signoff's lvs drops them.

@@ -10,11 +10,11 @@ decoupling as three instances, with no ideal element.
 Floorplan
 ---------
 
-The array with its dummies and guard ring takes 361.59 x 516.51 um. The
+The array with its dummies and guard ring takes 361.59 x 520.04 um. The
 bias block (54.42 x 59.1 um) sits 4 um left of the guard ring with its
 bottom 45.7 um above the array's, and the decoupling (48.2 x 289.5 um)
 stands 10 um above the bias block, both right-aligned to the same line.
-The block is 424.86 x 516.51 um, 219,444 um2 (0.219 mm2) from ``make
+The block is 424.86 x 520.04 um, 220,944 um2 (0.221 mm2) from ``make
 layout`` of 2026-12-22, against the plan's estimate of about 0.23 mm2 and
 the 0.3 mm2 limit.
 

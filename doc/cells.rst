@@ -18,7 +18,7 @@ Cell                    Contents                                    Size (um)
 ``switch_pair``         two npn13G2 with common emitters            16.0 x 7.11
 ``unary_cell``          six legs, cascode, switch pair              42.6 x 59.41
 ``unary_tile``          2 x 2 unary cells, abutted                  85.2 x 118.82
-``unary_array``         8 x 8 slots, dummies and guard ring         361.59 x 516.51
+``unary_array``         8 x 8 slots, dummies and guard ring         361.59 x 520.04
 ======================  ==========================================  ==============
 
 ``unary_array`` is described in *Array layout*.

@@ -82,14 +82,14 @@ Floorplan
 ~~~~~~~~~
 
 The decoupling sits outside the guard ring on the left, in one column with
-the bias block (54.4 um wide), and both fit beside the array's 516.5 um
+the bias block (54.4 um wide), and both fit beside the array's 520.0 um
 height. It is not placed over the array: the MIM lies between Metal5 and
 TopMetal1, which carry the switch lines and the output trees there. The
 cell uses Metal5 and TopMetal1 only within its own outline, so the router
 keeps Metal5, TopMetal1 and TopMetal2 over the whole array, and TopMetal2
 also over the capacitor. Its area counts toward the block's, and
-``make layout`` prints the estimate: array 186,765 um2, bias 3,216 um2 and
-decoupling 13,954 um2, 203,935 um2 (0.204 mm2) against 0.3 mm2.
+``make layout`` prints the estimate: array 188,041 um2, bias 3,216 um2 and
+decoupling 13,954 um2, 205,211 um2 (0.205 mm2) against 0.3 mm2.
 
 Results
 -------

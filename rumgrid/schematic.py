@@ -8,29 +8,60 @@ from rumgrid.sequence import placement
 
 GENERATOR = "rumgrid.schematic"
 
-# Dummy devices of each piece around the grid, as (npn13G2, rppd segments):
-# the sixth leg on the left, the first leg and the cascode on the right, the
-# cascode and switch row below, the six legs' resistors above; corners take
-# what their row and column share.
-DUMMIES = {"left": (3, 10), "right": (4, 10), "bottom": (3, 0), "top": (0, 60),
-           "bottom_left": (0, 0), "bottom_right": (1, 0), "top_left": (0, 10),
-           "top_right": (0, 10)}
+# Dummy npn13G2 of each piece around the grid and the rppd that take their
+# emitters to AVSS: the sixth leg on the left and the first leg with the cascode
+# on the right hang on their own ten-segment chains, the cascode and switch row
+# below on one short segment. Every base, collector and substrate is on AVSS.
+TIES = {"left": 3, "right": 4, "bottom": 3, "bottom_right": 1}
+LEG_TIES = ("left", "right")
+SEGMENT = "rppd w=0.5e-6 l=29.25e-6 b=0"
+SEGMENTS = 10
+ROW_TIE = "rppd w=0.5e-6 l=2e-6 b=0"
+
+# Shorted rppd segments of the pieces that hold only resistors
+SHORTED = {"top": 60, "top_left": 10, "top_right": 10}
 
 
-def dummy_lines(rows, columns):
-    """Every dummy device, all terminals on AVSS."""
+def pieces(side, rows, columns):
+    """How many pieces a side of the grid holds; a corner holds one."""
     counts = {"left": rows, "right": rows, "bottom": columns, "top": columns}
-    npn = rppd = 0
-    for side, (transistors, segments) in DUMMIES.items():
-        npn += counts.get(side, 1) * transistors
-        rppd += counts.get(side, 1) * segments
-    lines = [f"* dummies: {npn} npn13G2 and {rppd} rppd segments, every terminal on AVSS"]
-    lines += [f"XDQ{index} AVSS AVSS AVSS AVSS npn13G2 Nx=1" for index in range(npn)]
-    lines += [f"XDR{index} AVSS AVSS AVSS rppd w=0.5e-6 l=29.25e-6 b=0" for index in range(rppd)]
+    return counts.get(side, 1)
+
+
+def tie_lines(rows, columns):
+    """The dummy npn13G2 and their emitter resistors, one emitter net a piece."""
+    lines = []
+    transistor = resistor = net = 0
+    for side, count in TIES.items():
+        for piece in range(pieces(side, rows, columns)):
+            emitter = f"DE{net}"
+            net += 1
+            lines.append(f"* {side.replace('_', ' ')} piece {piece}")
+            for _ in range(count):
+                lines.append(f"XDQ{transistor} AVSS AVSS {emitter} AVSS npn13G2 Nx=1")
+                transistor += 1
+            if side in LEG_TIES:
+                heads = [emitter] + [f"{emitter}_{index}" for index in range(1, SEGMENTS)]
+                for first, second in zip(heads, heads[1:] + ["AVSS"]):
+                    lines.append(f"XDR{resistor} {first} {second} AVSS {SEGMENT}")
+                    resistor += 1
+            else:
+                lines.append(f"XDR{resistor} {emitter} AVSS AVSS {ROW_TIE}")
+                resistor += 1
+    head = (f"* dummies: {transistor} npn13G2 off, their emitters on AVSS through {resistor} "
+            f"rppd")
+    return [head] + lines
+
+
+def shorted_lines(rows, columns):
+    """The dummy segments with both heads on AVSS."""
+    count = sum(segments * pieces(side, rows, columns) for side, segments in SHORTED.items())
+    lines = [f"* shorted dummies: {count} rppd segments, both heads on AVSS"]
+    lines += [f"XDS{index} AVSS AVSS AVSS {SEGMENT}" for index in range(count)]
     return lines
 
 
-def unary_array(layout_order, name="unary_array", dummies=False):
+def unary_array(layout_order, name="unary_array", shorted=False):
     """SPICE lines of the array: a unary cell per sequence number and the bank in the hole."""
     if len(layout_order.outline.holes) != 1:
         raise placement.PlacementError(f"the bank needs one hole, the outline has "
@@ -50,8 +81,10 @@ def unary_array(layout_order, name="unary_array", dummies=False):
     (row, column), = layout_order.outline.holes
     lines.append(f"* binary bank at row {row} column {column}")
     lines.append("Xbank IOUTP IOUTN " + " ".join(bits) + " VB0 VBCAS AVSS binary_bank")
-    if dummies:
-        lines += dummy_lines(layout_order.outline.rows, layout_order.outline.columns)
+    rows, columns = layout_order.outline.rows, layout_order.outline.columns
+    lines += tie_lines(rows, columns)
+    if shorted:
+        lines += shorted_lines(rows, columns)
     lines.append(f".ends {name}")
     return lines
 
@@ -90,7 +123,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--name", default="unary_array")
     parser.add_argument("--dummies", action="store_true",
-                        help="list the dummies, for LVS decks that keep shorted devices")
+                        help="list the shorted dummies too, for LVS decks that keep them")
     options = parser.parse_args(argv)
 
     try:
@@ -98,7 +131,7 @@ def main(argv=None):
         if options.name == "dac10_msb":
             lines = block(layout_order)
         else:
-            lines = unary_array(layout_order, options.name, options.dummies)
+            lines = unary_array(layout_order, options.name, shorted=options.dummies)
     except placement.PlacementError as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 1

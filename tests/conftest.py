@@ -107,12 +107,12 @@ def rc_run(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def kit_run(tmp_path_factory, spiceinit):
-    def run(case, outputs):
+    def run(case, outputs, deck="deck.sp"):
         folder = tmp_path_factory.mktemp(case)
 
         # Copy the kit's .spiceinit and name the kit, as the shell's PDK may be another
         shutil.copy(spiceinit, folder / ".spiceinit")
-        return run_ngspice(CASES / case / "deck.sp", folder, outputs, {"PDK": KIT})
+        return run_ngspice(CASES / case / deck, folder, outputs, {"PDK": KIT})
     return run
 
 

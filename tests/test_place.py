@@ -150,3 +150,17 @@ def test_block_schematic_from_committed_placement():
     assert names[:5] == ["AVDD", "AVSS", "IREF", "IOUTP", "IOUTN"]
     assert len(names) == 5 + 2 * 63 + 8
     assert instances == ["Xarray", "Xbias", "Xdecoupling"]
+
+
+def test_schematic_dummies_are_off_devices():
+    order = placement.read(COMMITTED)
+    lines = schematic.unary_array(order)
+    transistors = [line.split() for line in lines if line.startswith("XDQ")]
+    print(f"schematic: {len(transistors)} dummy npn13G2, emitter nets "
+          f"{len({fields[3] for fields in transistors})}")
+    assert len(transistors) == 81
+    assert all(fields[1:3] == ["AVSS", "AVSS"] and fields[3] != "AVSS" for fields in transistors)
+    assert len({fields[3] for fields in transistors}) == 8 + 8 + 8 + 1
+    assert not any(line.startswith("XDS") for line in lines)
+    shorted = [line for line in schematic.unary_array(order, shorted=True) if line.startswith("XDS")]
+    assert len(shorted) == 8 * 60 + 2 * 10

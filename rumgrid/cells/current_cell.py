@@ -81,10 +81,10 @@ def draw_resistor(cell, x, y):
     draw.box(cell, "Metal2", x - 0.25, jog - 0.15, x + 0.25, y + npn.EMITTER_M2[1] + 0.1)
 
 
-def head_rows(top):
+def head_rows(top, length=SEGMENT_LENGTH):
     """Metal1 y ranges of the upper and lower heads of segments hung from `top`."""
     return ((top + HEAD[1], top + HEAD[3]),
-            (top - SEGMENT_LENGTH - HEAD[3], top - SEGMENT_LENGTH - HEAD[1]))
+            (top - length - HEAD[3], top - length - HEAD[1]))
 
 
 def join_heads(cell, left, top, count):

@@ -64,7 +64,7 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make layout` | `build/gds/CELL.gds` for every cell below, and `build/route/trunks.csv` and `switch_lines.csv`, the router's reports; signoff holds the committed copies in `designs/dac10_msb/` equal to them |
 | `make check-repeat` | builds twice and compares the GDS byte for byte |
 | `make schematic` | `build/schematic/unary_array.spice` from the placement; signoff holds the committed `cells/unary_array.spice` equal to it |
-| `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS, the trees' resistance against `trunks.csv`, and the switching order traced through the routed array's switch lines |
+| `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS, the trees' resistance against `trunks.csv`, the switching order traced through the routed array's switch lines, the block's npn13G2 emitter count, and no npn13G2 of `cells/dac10_msb.spice` with base and emitter on one net |
 | `make array-plot` | `build/plots/unary_array.png`, `routed_array.png` and `dac10_msb.png`, read back from their GDS: slots numbered through their switch lines, dummies, ring, trees and the bias block and decoupling |
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell against its schematic, except `unary_array`, whose outputs are joined only in `routed_array` |
 | `make pytest` | the library's tests |
@@ -95,10 +95,10 @@ the placement.
 | `bias_mirror` | G, P, AVSS | sg13_lv_nmos mirror 1:2, interdigitated with a dummy at each end |
 | `bias` | IREF, VB0, VBCAS, AVDD, AVSS | replica of one unary cell's legs, VB0 and VBCAS followers, LV NMOS pull-down and a MIM loop capacitor |
 | `decoupling` | VB0, VBCAS, AVSS | three 47 × 47 µm cmim plates from each of VB0 and VBCAS to AVSS, 9.96 pF a node; 48.2 × 289.5 µm |
-| `unary_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | the 8 × 8 grid in switching order with the bank at row 3, column 4, a ring of dummies and a ptap guard ring; 361.59 × 516.51 µm; its outputs are pieces that the router joins |
+| `unary_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | the 8 × 8 grid in switching order with the bank at row 3, column 4, a ring of dummies and a ptap guard ring; 361.59 × 520.04 µm; its outputs are pieces that the router joins |
 | `routed_tile` | IOUTP, IOUTN, D0 to D3, DB0 to DB3, VB0, VBCAS, AVSS | 2 × 2 unary cells with both output trees and the AVSS bands, the router's first test |
 | `routed_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | `unary_array` with its IOUTP and IOUTN H-trees (TopMetal1 in x, TopMetal2 in y) to pins on the bottom edge, the switch lines in Metal5 from pins on the top edge, and a TopMetal1 AVSS band over every row, pinned on both sides; extracted with wire resistance |
-| `dac10_msb` | AVDD, AVSS, IREF, IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3 | the block: `routed_array` with the bias block and the decoupling on its left, VB0 and VBCAS fed into column 0 in Metal5; 424.86 × 516.51 µm, 0.219 mm² |
+| `dac10_msb` | AVDD, AVSS, IREF, IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3 | the block: `routed_array` with the bias block and the decoupling on its left, VB0 and VBCAS fed into column 0 in Metal5; 424.86 × 520.04 µm, 0.221 mm² |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
