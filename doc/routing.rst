@@ -175,6 +175,14 @@ straps, so its missing resistance shifts no cell measurably. The switch
 lines are not drawn yet; the block's order check and its documents take
 them up.
 
+VB0 is different, because besides the legs' base currents it feeds the
+bank's diode leg, 5.21 uA at row 3, column 4. In the extracted block the
+bases of all 63 unary cells are one node, so its drop is found by hand. In
+``dac10_msb`` VB0 is fed in Metal5 onto the bottom of every column's
+Metal4 strap and rises in Metal5 up columns 1 to 7, which holds the
+farthest cell within about 0.02 mV of column 0's feed at tt and ss_cold
+(*Block dac10_msb*, *VB0 feed*).
+
 AVSS
 ----
 
@@ -183,7 +191,11 @@ slot, clear of both trees) that runs over the dummies and the guard ring
 to both side edges, where it carries an AVSS pin. In every slot three stacks
 of 2 x 2 Via4 and 2 x 2 TopVia1 cuts tie it to the cell's Metal4 AVSS strap.
 So AVSS leaves the array on the left and the right from every row, and no
-ring carries current round the array. A band of 15 um or more round the
+ring carries current round the array. In ``dac10_msb`` both ends of every
+band join a TopMetal2 strap beside the array, and the two straps meet the
+block's one AVSS pin through a TopMetal1 run below it (*Block dac10_msb*,
+*Ground return*). The routed array keeps a pin at each band end for its
+own LVS and extraction. A band of 15 um or more round the
 ring, the other way out, would still bring every row's current along the
 ring to where AVSS leaves. A row band fed from both ends drops only
 I_row R_band / 8 = 0.25 mA x 0.33 ohm / 8 = 10 uV.

@@ -1,4 +1,4 @@
-"""npn13G2 figures used by the bias block's hand calculation"""
+"""npn13G2 figures used by the hand calculations"""
 
 import numpy as np
 import pytest
@@ -34,3 +34,12 @@ def test_cell_current(sweep):
     beta = CELL / at_current(sweep, CELL, "i(ib)")
     print(f"npn13G2 at {CELL * 1e6} uA: beta {beta:.0f}")
     assert beta == pytest.approx(1016, rel=0.02)
+
+
+def test_leg_device_ss_cold(kit_run):
+    (plot,) = read_raw(kit_run("npn_dc_ss_cold", ["sweep.raw"]) / "sweep.raw")
+    vbe = at_current(plot.vectors, LEG_DEVICE, "v(b)")
+    beta = LEG_DEVICE / at_current(plot.vectors, LEG_DEVICE, "i(ib)")
+    print(f"npn13G2 at {LEG_DEVICE * 1e6} uA, ss_cold: VBE {vbe:.5f} V, beta {beta:.0f}")
+    assert vbe == pytest.approx(0.77424, abs=2e-4)
+    assert beta == pytest.approx(862, rel=0.02)

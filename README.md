@@ -98,7 +98,7 @@ the placement.
 | `unary_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | the 8 × 8 grid in switching order with the bank at row 3, column 4, a ring of dummies and a ptap guard ring; 361.59 × 516.51 µm; its outputs are pieces that the router joins |
 | `routed_tile` | IOUTP, IOUTN, D0 to D3, DB0 to DB3, VB0, VBCAS, AVSS | 2 × 2 unary cells with both output trees and the AVSS bands, the router's first test |
 | `routed_array` | IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3, VB0, VBCAS, AVSS | `unary_array` with its IOUTP and IOUTN H-trees (TopMetal1 in x, TopMetal2 in y) to pins on the bottom edge, the switch lines in Metal5 from pins on the top edge, and a TopMetal1 AVSS band over every row, pinned on both sides; extracted with wire resistance |
-| `dac10_msb` | AVDD, AVSS, IREF, IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3 | the block: `routed_array` with the bias block and the decoupling on its left, VB0 and VBCAS fed into column 0 in Metal5; 424.86 × 516.51 µm, 0.219 mm² |
+| `dac10_msb` | AVDD, AVSS, IREF, IOUTP, IOUTN, D1 to D63, DB1 to DB63, B0 to B3, BB0 to BB3 | the block: `routed_array` with a TopMetal2 ground strap on each side joined to every band end and a TopMetal1 run below it to the one AVSS pin, the bias block and the decoupling left of the strap, VBCAS fed into column 0 and VB0 into every column in Metal5; 469.01 × 538.51 µm, 0.253 mm² |
 
 Every npn13G2 has the bottom of its own substrate ring contacted to AVSS.
 A leg has three npn13G2 because the kit gives each instance a 10 % area
