@@ -17,7 +17,7 @@ TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-kla
   avss-spread
 
 .PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
-  clean lvs-klayout sequence-plots scaling settle-study avss-spread linearity linearity-netlist linearity-plot linearity-mc
+  clean lvs-klayout sequence-plots scaling settle-study avss-spread linearity linearity-netlist linearity-plot linearity-mc strap-check
 
 all: layout sequence schematic signoff
 
@@ -146,6 +146,16 @@ linearity-mc: linearity-netlist
 linearity-sample-%:
 	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner tt \
 	  --seed $* --out $(LINEARITY_DIR)/mc/$*
+
+# Rise along each ground strap at tt in the extracted block against the hand
+# calculation; reads the node places of signoff's extraction
+STRAP_NODES := build/signoff/dac10_msb.extract.dac10_msb/cells/dac10_msb/rc/flat.res.ext
+
+strap-check: linearity-netlist
+	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner tt \
+	  --save-voltages --out build/strap
+	$(PYTHON) -m rumgrid.measure.strap build/strap/op/op.raw --nodes $(STRAP_NODES) \
+	  --gds $(GDS_DIR)/dac10_msb.gds
 
 # INL and DNL against code at every corner that make linearity has run
 linearity-plot:

@@ -162,7 +162,7 @@ def starts():
     return nodes
 
 
-def write_deck(header, netlist, probes, voltages=()):
+def write_deck(header, netlist, probes, voltages=(), save=False):
     """Every switch on its D side, both outputs to AVDD through rload and a sense source."""
     high = [f"D{k}" for k in range(1, CELLS + 1)] + [f"B{bit}" for bit in range(BITS)]
     low = [f"DB{k}" for k in range(1, CELLS + 1)] + [f"BB{bit}" for bit in range(BITS)]
@@ -192,6 +192,8 @@ def write_deck(header, netlist, probes, voltages=()):
               "let ioutp_a = i(vsp)", "let ioutn_a = i(vsn)", "print ioutp_a ioutn_a"]
     lines += [f"print {probe}" for probe in probes.values()]
     lines += [f"print {name}" for name in voltages]
+    if save:
+        lines += ["set filetype=ascii", "write op.raw all"]
     lines += ["rusage totiter", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -225,13 +227,13 @@ def check_sum(currents, total_out, tolerance=1e-4):
     return total
 
 
-def solve(netlist, header, folder, timeout, init=None):
+def solve(netlist, header, folder, timeout, init=None, save=False):
     """One full-scale operating point: each switch's current and each cell's bias offset."""
     text = Path(netlist).read_text()
     probes = switch_devices(text)
     cells = leg_nodes(text, str(netlist))
     voltages = spread_names(cells)
-    deck = write_deck(header, Path(netlist).resolve(), probes, voltages)
+    deck = write_deck(header, Path(netlist).resolve(), probes, voltages, save)
     print(f"block_op: {len(probes)} switch probes, {len(voltages)} bias nodes, solving in "
           f"{folder}", flush=True)
     result = spice.run(folder, deck, timeout, init)

@@ -20,6 +20,7 @@ class Setting:
     out: Path
     share: Path
     timeout: float
+    save: bool = False
 
 
 def parser(description):
@@ -30,6 +31,8 @@ def parser(description):
     options.add_argument("--seed", type=int, help="with --corner, draw this mismatch sample")
     options.add_argument("--out", help="run folder (default $SIGNOFF_DIR)")
     options.add_argument("--timeout", type=float, default=1800.0)
+    options.add_argument("--save-voltages", action="store_true",
+                         help="outside signoff, write every node voltage to op/op.raw")
     return options
 
 
@@ -48,9 +51,12 @@ def setting(args):
             raise BenchError(f"no corner {args.corner} in {args.limits}")
         header = spice.corner_header(corners[args.corner], spice.kit_root(), args.seed)
         return Setting(Path(netlist), header, args.corner,
-                       "" if args.seed is None else str(args.seed), out, out / "op", args.timeout)
+                       "" if args.seed is None else str(args.seed), out, out / "op", args.timeout,
+                       args.save_voltages)
 
     # Under signoff every bench of a corner and sample shares one operating point
+    if args.save_voltages:
+        raise BenchError("--save-voltages needs --corner, outside signoff")
     path = os.environ.get("SIGNOFF_HEADER")
     if not path or not Path(path).is_file():
         raise BenchError(f"no header {path}: give --corner or run under signoff")
@@ -67,7 +73,8 @@ def operating_point(setting):
     init = spice.spiceinit(spice.kit_root())
     tag = setting.corner + (f"_seed{setting.seed}" if setting.seed else "")
     if setting.share == setting.out / "op":
-        solution = solve(setting.netlist, setting.header, setting.share, setting.timeout, init)
+        solution = solve(setting.netlist, setting.header, setting.share, setting.timeout, init,
+                         setting.save)
     else:
         solution = shared_solve(setting.netlist, setting.header, setting.share, tag,
                                 setting.timeout, init)
