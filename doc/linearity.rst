@@ -17,92 +17,146 @@ What the summing loop leaves out is that a cell's current moves slightly
 with the code, through its output and AVSS voltages. The ``carry_gap`` row
 measures that error at the 63 major carries at transistor level.
 
-Bench
------
+Benches
+-------
 
-``scripts/block_bench.py`` finds the D-side switch of every unary cell and
-bit in the extracted netlist by the pin on its base (D1 to D63, B0 to B3),
-and requires its collector on IOUTP. It writes a deck that feeds IREF, ties
-both outputs to AVDD through ``rload`` and a 0 V sense source, drives every
-D and B input high and every DB and BB input low through ``rdrive``, and
-prints each switch's collector current after one operating point. The 67
-currents must add up to the current sensed in IOUTP within 0.01 %, or the
-run fails, so a missing or misnamed probe cannot pass unseen. The currents
-go to ``currents.csv``, and ``rumgrid.measure.linearity`` turns them into
-``inl_lsb``, ``dnl_lsb``, the codes where they peak, and ``ifs_ma``.
+Two ``command`` benches of ``signoff/dac10_msb.toml`` run on the block's
+extracted netlist at every corner:
 
-The deck starts VB0, VBCAS and every cell's tail and common node near their
-levels with ``.nodeset``, runs KLU at ``reltol`` 1e-5 on one thread, and adds
-no element to the block.
+==============  ===================================  ===========================
+Bench           Command                              Prints
+==============  ===================================  ===========================
+``linearity``   ``python3 -m rumgrid.benches.        ``inl_lsb``, ``dnl_lsb``,
+                linearity``                          ``bias_spread_mv``, and the
+                                                     codes, Newton iterations
+                                                     and time of the run
+``fullscale``   ``python3 -m rumgrid.benches.        ``ifs_ma``, the IOUTP
+                fullscale``                          current at code 1023
+==============  ===================================  ===========================
 
-You can run it on every corner with::
+Both read one operating point. Under signoff the first bench of a corner to
+ask for it solves it in ``block_op/`` beside the benches' run folders, under
+a key of the corner's header and the netlist's text, and the other waits on
+a lock and reads the stored result. The rows ``inl``, ``dnl``, ``ifs`` and
+the block's own ``bias_spread`` (at most 0.5 mV) judge the figures at all
+five corners.
+
+``rumgrid/benches/block_op.py`` finds the D-side switch of every unary cell
+and bit in the extracted netlist by the pin on its base (D1 to D63, B0 to
+B3), and requires its collector on IOUTP. It writes a deck that feeds IREF,
+ties both outputs to AVDD through ``rload`` and a 0 V sense source, drives
+every D and B input high and every DB and BB input low through ``rdrive``,
+and prints each switch's collector current after one operating point. The
+67 currents must add up to the current sensed in IOUTP within 0.01 %, or
+the run fails, so a missing or misnamed probe cannot pass unseen.
+
+For the bias spread it follows each unary cell's leg devices (the npn13G2
+whose collector is a piece of the cell's tail) from their emitters through
+the rppd chains and wires to the AVSS pieces at the chains' ends, and
+prints VB0 at the legs' bases and the voltage of every such end. A cell's
+offset is VB0 less the mean of its six ends, and ``bias_spread_mv`` is the
+largest offset less the least. signoff's extraction gives no resistance to
+a net that touches an npn13G2 terminal, so the 63 cells' bases are one node
+of the netlist, and the VB0 drop inside the array is estimated by hand in
+*The block*, section VB0 feed.
+
+The deck runs KLU at ``reltol`` 1e-5 on one thread, starts VB0, VBCAS,
+IREF, two nodes of the bias block and the tail and common node of every
+cell and bit near their levels with ``.nodeset`` (139 nodes), asks for no
+stepping, and adds no element to the block. It ends with ``rusage
+totiter``, and the bench prints the run's Newton iterations and whether
+ngspice started gmin or source stepping. ``rumgrid.spice`` holds the
+corner header, the run in a folder of its own and the strict reading of
+printed values that these benches and the scaling and settling studies
+share.
+
+Mismatch samples (rows ``inl_mc`` and ``dnl_mc``) are not run under signoff
+yet: the bench refuses a sample there, and the two rows stay on the pending
+list. ``make linearity-mc`` runs samples outside signoff.
+
+You can run the bench outside signoff on every corner with::
 
     make -j2 linearity
     make linearity-plot
 
 ``make linearity`` extracts the block with ``signoff extract``, runs the
-operating point and the summing loop at each corner in
-``build/linearity/<corner>/``, and ``make linearity-plot`` draws INL and DNL
-against code in ``build/plots/linearity.png``.
+bench at each corner in ``build/linearity/<corner>/``, and ``make
+linearity-plot`` draws INL and DNL against code in
+``build/plots/linearity.png``.
 
-Results without mismatch
-------------------------
+Results
+-------
 
-From ``make linearity`` on 2026-12-22 (layout of commit f321560), each
-corner on one core of its own. The LSB is the endpoint line's, about
-1.946 uA.
+From the bench run outside signoff on 2026-12-22 on the extracted block of
+commit 7969e53 (``signoff extract``), each corner on one core of its own
+while other runs shared the machine. The full scale is the sum of the 67
+switch currents, which equals the sensed IOUTP current within 0.01 %.
 
-==========  =========  ========  =========  ========  ==========  ===============
-Corner      INL (LSB)  at code   DNL (LSB)  at code   Full scale  Operating point
-                                                      (mA)        (s)
-==========  =========  ========  =========  ========  ==========  ===============
-tt          0.0349     271       0.0417     896       1.990753    358
-ss_hot      0.0418     271       0.0518     896       1.980991    324
-ss_cold     0.0299     856       0.0218     896       1.990802    20
-ff_cold     0.0340     856       0.0354     896       1.993875    23
-ff_hot      0.0566     271       0.0708     896       1.991864    520
-==========  =========  ========  =========  ========  ==========  ===============
+==========  =========  =======  =========  =======  ==========  ===========
+Corner      INL (LSB)  at code  DNL (LSB)  at code  Full scale  Bias spread
+                                                    (mA)        (mV)
+==========  =========  =======  =========  =======  ==========  ===========
+tt          0.0157     31       0.0166     192      1.99593     0.1308
+ss_hot      0.0283     31       0.0295     192      1.98556     0.1312
+ss_cold     0.0058     936      0.0052     264      1.99560     0.1308
+ff_cold     0.0077     24       0.0077     1000     1.99973     0.1306
+ff_hot      0.0421     31       0.0438     192      1.99743     0.1309
+Limit       0.5                 0.5                 1.8 to 2.2  0.5
+==========  =========  =======  =========  =======  ==========  ===========
 
-The full scale is the current sensed in IOUTP less that in IOUTN. Every row
-is far inside 0.5 LSB and 2 mA within 10 %. These are nominal runs; the
-40 mismatch samples follow below.
+The ground return
+-----------------
 
-At tt the 63 cells spread by 0.059 % (one sigma) without mismatch. The
-cells of the bottom row of the array run 0.13 to 0.17 % high (sequence
-numbers 17, 21, 23, 33, 54 and 56) and the corner cells of that row 0.07 %
-high, while the other rows lie within 0.05 % of the mean. Every device of
-the extracted block has the drawn size, so the difference comes from the
-wiring. Its cause has not been traced yet. The balanced order spreads
-the bottom row over the whole code range, which keeps INL at 0.035 LSB.
-The largest DNL is at code 896, the carry onto sequence number 56.
+Before the repair, the block's AVSS port was one node at a band end and
+the other bands reached it only through the array, and the 81 dummy
+npn13G2 had base and emitter on one node. The ties and the straps are
+described in *Array layout* and *The block*. Each cell's current against
+the mean of the 63, and its VB0 - AVSS offset, at tt without mismatch:
 
-Results over mismatch
----------------------
+=====  ==================  ==================  ===================  ===================
+Row    Current, before     Current, after      VB0 - AVSS, before   VB0 - AVSS, after
+       (% of the mean)     (% of the mean)     (mV above 1461 mV)   (mV above 1463 mV)
+=====  ==================  ==================  ===================  ===================
+0      +0.131              +0.006              1.838                0.932
+1      +0.041              +0.004              1.117                0.915
+2      -0.007              +0.002              0.727                0.896
+3      -0.011              +0.002              0.699                0.896
+4      -0.035              -0.002              0.501                0.869
+5      -0.040              -0.003              0.463                0.860
+6      -0.041              -0.004              0.454                0.855
+7      -0.040              -0.004              0.459                0.854
+=====  ==================  ==================  ===================  ===================
 
-``make linearity-mc`` runs the same operating point at tt on 40 mismatch
-samples (seeds 1 to 40, the kit's mismatch sections, as signoff draws
-them) and prints the distribution. From the run of 2026-12-22, six samples
-at a time on six cores:
+Row 0 is the bottom row. "Before" is the bench on the extracted block of
+6d185e6 with its 81 shorted dummies removed from the netlist, "after" the
+bench on the block of 7969e53 as drawn, both at tt on 2026-12-22. The
+bottom row's offset from the mean fell from +0.131 % (cells 0.066 to
+0.171 %) to +0.006 %. The 63 cells spread by 0.059 % (one sigma) before and
+0.0045 % after, and from largest to least by 0.227 % and 0.017 %. The bias
+spread fell from 1.83 to 0.131 mV, and the full scale rose from 1.99075 to
+1.99593 mA at tt. INL fell from 0.035 to 0.016 LSB.
 
-==================  =========  =========
-Figure              INL (LSB)  DNL (LSB)
-==================  =========  =========
-worst of 40         0.268      0.179
-mean of 40          0.147      0.092
-==================  =========  =========
+Convergence and cost
+--------------------
 
-All 40 samples hold both 0.5 LSB limits. The worst INL is seed 15's, at
-code 450, and the worst DNL seed 25's, at code 288. Each sample's 63 cells
-spread by 0.118 % (rms over the samples), which holds the 0.059 % of the
-nominal run. Every sample needed gmin stepping, and its operating point
-took 215 to 762 s (median 266 s) while six ran side by side.
+The table gives the bench's operating point in the runs above. The
+analysis time is ngspice's, and the run adds about 17 to 20 s of reading
+the netlist and the OSDI models.
 
-As a hand check, endpoint INL of 63 independent cells of spread sigma is a
-Brownian bridge, whose largest excursion has the mean 0.869 sigma sqrt(63).
-With sigma = 0.118 % of 16 LSB that is 0.130 LSB, against the 0.147 LSB
-measured. The measured mean also holds the 0.035 LSB of the nominal run and
-the bank's own mismatch, so a factor of two in the spread or a loop that
-summed in the wrong order would show.
+==========  ==========  =====================  ============  ========
+Corner      Iterations  Stepping               Analysis (s)  Run (s)
+==========  ==========  =====================  ============  ========
+tt          22          none                   7.5           27.4
+ss_cold     21          none                   8.4           24.1
+ff_cold     22          none                   8.2           27.9
+ss_hot      477         dynamic gmin           135.8         151.6
+ff_hot      929         dynamic gmin           265.3         281.8
+==========  ==========  =====================  ============  ========
+
+Without the shorted dummies the 27 C and -40 C corners converge by direct
+Newton iteration. At 125 C the kit's npn13G2 reports a NaN temperature in
+the first Newton steps whatever its tie, and ngspice falls back to dynamic
+gmin stepping.
 
 Checks of the figures
 ---------------------
@@ -111,46 +165,63 @@ The summing loop is checked in ``tests/test_linearity.py`` against a hand
 calculation: 63 cells of 16 uA, bits of 1, 2, 4 and 8 uA, and the cell with
 sequence number 1 1 % low. By hand the LSB is (1023 - 0.16)/1023 uA, INL
 peaks at code 16 and DNL at the step from 15 to 16, and the loop gives both
-to 1e-9.
+to 1e-9. ``tests/test_linearity_bench.py`` repeats the case through the
+bench's own printing.
 
 The full scale is checked against the bias bench, which measures one unary
 cell on the extracted bias block (``bias.iout_ua`` of the CI run of
-commit f321560). Sixty-three cells and 15/16 of a cell in the bank give:
+commit f321560; the bias block has not changed since). Sixty-three cells
+and 15/16 of a cell in the bank give:
 
-==========  ==================  ===================  ===================
-Corner      Bias bench cell     63 15/16 cells (mA)  Block (mA)
-            (uA)
-==========  ==================  ===================  ===================
-tt          31.2046             1.99514              1.99075 (-0.22 %)
-ss_hot      31.0467             1.98505              1.98099 (-0.20 %)
-ss_cold     31.1995             1.99482              1.99080 (-0.20 %)
-ff_cold     31.2596             1.99866              1.99388 (-0.24 %)
-ff_hot      31.2294             1.99673              1.99186 (-0.24 %)
-==========  ==================  ===================  ===================
+==========  ================  ==================  ===============  ===============
+Corner      Bias bench cell   63 15/16 cells      Block before     Block after
+            (uA)              (mA)                (mA)             (mA)
+==========  ================  ==================  ===============  ===============
+tt          31.2046           1.99514             1.99075 (-0.22)  1.99593 (+0.04)
+ss_hot      31.0467           1.98505             1.98099 (-0.20)  1.98556 (+0.03)
+ss_cold     31.1995           1.99482             1.99080 (-0.20)  1.99560 (+0.04)
+ff_cold     31.2596           1.99866             1.99388 (-0.24)  1.99973 (+0.05)
+ff_hot      31.2294           1.99673             1.99186 (-0.24)  1.99743 (+0.04)
+==========  ================  ==================  ===============  ===============
 
-The block gives 0.2 % less than the lumped sum, the same as the lumped
-``array_settle`` bench against the drawn block in *The block*, so a factor
-of two or a lost bank would show at once.
+The percentages are against the lumped sum. "Before" is ``make
+linearity`` of 2026-12-22 on the block of f321560, "after" the runs above.
+The 0.2 % that the block lost to its ground return is gone, and a factor of
+two or a lost bank would show at once.
 
-Convergence and cost
---------------------
+``make strap-check`` checks the drop along the ground straps, which sets
+most of the spread from row to row. It runs the bench at tt with every
+node voltage saved, finds the extracted AVSS pieces that lie on each strap
+at the height of a band's join (from the node places of signoff's
+extraction), and compares the rise between the lowest and the highest with
+the hand ladder of *The block*, section Ground return, in which every band
+sends 1/16 of the full scale into each strap. The check fails outside 2/3
+to 3/2 of the hand figure. On the block of 7969e53 at tt:
 
-At ss_cold and ff_cold the operating point converges by direct Newton
-iteration in about 20 s on one core. At tt and ss_hot direct iteration
-fails, the VBIC self-heating reports a NaN temperature on the way, and
-ngspice's dynamic gmin stepping finds the point after 328 iterations in
-about 360 s (Total iterations of the tt run). ff_hot takes 520 s the same
-way. Other starts were tried at tt on 2026-12-22 and none converged
-faster. Direct iteration with 400 iterations in place of 100 was stopped
-after 17 minutes. Extra node sets on both outputs, no node sets at all, the
-supply at 3.0 or 3.6 V, and a temperature sweep up from -40 C each fell
-back to the same gmin stepping. The fixed gmin ladder and source stepping
-failed. Each iteration costs about 1.1 s, 0.8 s of it in loading the
-6,012 devices.
+======  ===========  ===========  =========  =====
+Strap   From y (um)  To y (um)    Measured   Ratio
+                                  / by hand
+                                  (mV)
+======  ===========  ===========  =========  =====
+left    46.9         349.9        0.1324 /   1.30
+                                  0.1017
+right   171.6        231.1        0.0254 /   1.29
+                                  0.0198
+======  ===========  ===========  =========  =====
 
-That cost decides how the rows reach signoff. ``inl``, ``dnl`` and ``ifs``
-need five operating points, but ``inl_mc`` and ``dnl_mc`` need 40 samples
-at tt, and at 215 to 360 s each those take about two hours on CI's two
-cores, on top of the 33 minutes that CI takes now. The bench
-therefore runs outside signoff until the tt operating point converges
-without gmin stepping, and the six rows stay on the pending list.
+Both straps rise about 30 % more than by hand, which points to the
+extraction's sheet resistance or its coarse pieces, not to the current.
+Magic keeps few pieces on the straps, so the right strap is measured over
+one row pitch only.
+
+Over mismatch
+-------------
+
+Ten mismatch samples at tt (seeds 1 to 10, ``make linearity-mc
+LINEARITY_SAMPLES=10``, four at a time) were run on the block of 7969e53
+to measure their cost. Nine converged directly in 22 iterations (7.0 to
+12.3 s of analysis). Seed 8 fell back to dynamic gmin stepping, 341
+iterations and 137 s. The worst INL of the ten is 0.233 LSB (seed 3) and
+the worst DNL 0.114 LSB (seed 3). The 40 samples of the ``inl_mc`` and
+``dnl_mc`` rows remain for the next issue, with a start from the nominal
+solution.

@@ -53,11 +53,28 @@ def test_no_block_fails():
 
 def test_deck_prints_every_probe():
     probes = switch_devices(netlist())
-    deck = write_deck("* header", "/tmp/none.spice", probes, ["v(xblock.vb0)"])
+    deck = write_deck("* header\n.temp 27\n", "/tmp/none.spice", probes, ["v(xblock.vb0)"])
     print(deck.count("print @q"), "probe lines")
     assert deck.count("print @q") == CELLS + BITS
     assert "XBLOCK AVDD 0 IREF IOUTP IOUTN D1 DB1" in deck and ".options reltol=1e-5 klu" in deck
-    assert "print v(xblock.vb0)" in deck and deck.index("rusage totiter") > deck.index("op\n")
+    assert "\nop\n" in deck and "print v(xblock.vb0)\n" in deck
+    assert deck.index("rusage totiter") > deck.index("\nop\n") and "dc temp" not in deck
+
+
+def test_hot_corner_sweeps_up_to_its_temperature():
+    deck = write_deck("* header\n.temp 125\n", "/tmp/none.spice", switch_devices(netlist()),
+                      ["v(xblock.vb0)"])
+    print([line for line in deck.splitlines() if "temp" in line or "[last]" in line][:4])
+    assert "\ndc temp -40 125 55\n" in deck and "\nop\n" not in deck
+    assert "let ioutp_a = i(vsp)[last]" in deck and "print v(xblock.vb0)[last]" in deck
+
+
+@pytest.mark.parametrize("header, message", [("* none\n", "0 .temp lines"),
+                                             (".temp 27\n.temp 125\n", "2 .temp lines"),
+                                             (".temp hot\n", "not a number")])
+def test_header_without_one_temperature_fails(header, message):
+    with pytest.raises(BenchError, match=message):
+        block_op.temperature(header)
 
 
 @pytest.mark.parametrize("total", [3.0031e-5, 2.9969e-5])

@@ -18,7 +18,16 @@ SUBCKT = "dac10_msb"
 # ports of the block in the order of its subckt line up to the switches
 PORTS = {"avdd": "avdd", "avss": "0", "iref": "iref", "ioutp": "ioutp", "ioutn": "ioutn"}
 TAIL = re.compile(r"xarray_x(\d+)_tail(__\S*)?$")
-NETLIST_MARK = "@NETLIST@"
+TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+# At 125 C the kit's VBIC model starts Newton from junction voltages set with
+# the 27 C saturation current and the 125 C thermal voltage, about 1.2 V, and
+# the first step throws the self-heating far out, so a direct operating point
+# falls back to gmin stepping. Above this temperature the bench sweeps the
+# temperature up from the coldest corner instead, each point starting from the
+# last solution.
+DIRECT_UP_TO = 27.0
+SWEEP_FROM = -40.0
+SWEEP_STEPS = 3
 
 
 class BenchError(MeasureError):
@@ -162,6 +171,25 @@ def starts():
     return nodes
 
 
+def temperature(header):
+    """The corner's temperature, from the header's one .temp line."""
+    found = TEMP_LINE.findall(header)
+    if len(found) != 1:
+        raise BenchError(f"the header has {len(found)} .temp lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f".temp {found[0]} is not a number") from None
+
+
+def analysis(temp):
+    """The analysis line, and the index suffix that reads its last point."""
+    if temp <= DIRECT_UP_TO:
+        return "op", ""
+    step = (temp - SWEEP_FROM) / SWEEP_STEPS
+    return f"dc temp {SWEEP_FROM:g} {temp:g} {step:g}", "[last]"
+
+
 def write_deck(header, netlist, probes, voltages=(), save=False):
     """Every switch on its D side, both outputs to AVDD through rload and a sense source."""
     high = [f"D{k}" for k in range(1, CELLS + 1)] + [f"B{bit}" for bit in range(BITS)]
@@ -188,10 +216,14 @@ def write_deck(header, netlist, probes, voltages=(), save=False):
     nodes = starts()
     lines += [".nodeset " + " ".join(nodes[i:i + 4]) for i in range(0, len(nodes), 4)]
 
-    lines += [".control", "set num_threads=1", "op",
-              "let ioutp_a = i(vsp)", "let ioutn_a = i(vsn)", "print ioutp_a ioutn_a"]
+    line, last = analysis(temperature(header))
+    lines += [".control", "set num_threads=1", line]
+    if last:
+        lines.append("let last = length(i(vsp)) - 1")
+    lines += [f"let ioutp_a = i(vsp){last}", f"let ioutn_a = i(vsn){last}",
+              "print ioutp_a ioutn_a"]
     lines += [f"print {probe}" for probe in probes.values()]
-    lines += [f"print {name}" for name in voltages]
+    lines += [f"print {name}{last}" for name in voltages]
     if save:
         lines += ["set filetype=ascii", "write op.raw all"]
     lines += ["rusage totiter", "rusage time", ".endc", ".end"]
@@ -200,7 +232,8 @@ def write_deck(header, netlist, probes, voltages=(), save=False):
 
 AIDS = ("KLU, reltol 1e-5, one thread; node sets on VB0, VBCAS, IREF, two bias nodes and the "
         f"tail and common node of every cell and bit ({5 + 2 * (CELLS + BITS)} nodes); "
-        "no stepping asked for")
+        f"above {DIRECT_UP_TO:g} C a temperature sweep from {SWEEP_FROM:g} C in {SWEEP_STEPS} "
+        "steps in place of op; no stepping asked for")
 
 
 # Solve
@@ -234,11 +267,13 @@ def solve(netlist, header, folder, timeout, init=None, save=False):
     cells = leg_nodes(text, str(netlist))
     voltages = spread_names(cells)
     deck = write_deck(header, Path(netlist).resolve(), probes, voltages, save)
-    print(f"block_op: {len(probes)} switch probes, {len(voltages)} bias nodes, solving in "
+    line, last = analysis(temperature(header))
+    print(f"block_op: {len(probes)} switch probes, {len(voltages)} bias nodes, {line}, solving in "
           f"{folder}", flush=True)
     result = spice.run(folder, deck, timeout, init)
-    values = spice.printed(result.text, ["ioutp_a", "ioutn_a"] + list(probes.values()) + voltages,
-                           f"{folder}/ngspice.log")
+    values = spice.printed(result.text, ["ioutp_a", "ioutn_a"] + list(probes.values())
+                           + [name + last for name in voltages], f"{folder}/ngspice.log")
+    values |= {name: values[name + last] for name in voltages}
     currents = {name: values[probe] for name, probe in probes.items()}
     check_sum(currents, values["ioutp_a"])
     return Solution(currents=currents, ioutp_a=values["ioutp_a"], ioutn_a=values["ioutn_a"],
