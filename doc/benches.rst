@@ -338,3 +338,11 @@ choose that step from the edge it must resolve. Each whole run is the
 process's wall time and exceeds the two analyses by the netlist's loading.
 At tt, 64 cells give 1,997.50 uA at full scale, and 64 times the bias
 bench's cell current at tt (31.205 uA) is 1,997.1 uA.
+
+The extracted block itself is the linearity and full-scale benches' deck,
+described in *Static linearity*. Its operating point takes 21 or 22
+iterations (about 8 s of analysis) at tt and the cold corners, and a
+temperature sweep of 44 or 46 iterations (about 75 s) at the hot ones. The
+corner header, the run in a folder of its own and the reading of printed
+values come from ``rumgrid.spice``, which ``scripts/scaling.py`` and
+``scripts/settle_study.py`` share with the block's benches.

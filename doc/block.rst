@@ -147,9 +147,9 @@ tt          1.9908           475
 ss_hot      1.9810           435
 ==========  ===============  ==============================
 
-From the first version of that bench (``scripts/block_op.py``, since folded
-into ``scripts/block_bench.py``) on 2026-12-22, each corner on one core
-of its own. The lumped ``array_settle`` bench, with no wiring between the
+From the first version of that bench (``scripts/block_op.py``, since
+replaced by the linearity bench) on 2026-12-22, on the block before the
+dummy ties and the ground straps, each corner on one core of its own. The lumped ``array_settle`` bench, with no wiring between the
 cells, gives 1.9951 and 1.9850 mA at the same corners, 0.2 % more.
 
 AVSS at the cells
@@ -160,9 +160,10 @@ dac10_msb`` of 2026-12-22 gives 116,594 wire resistors and 93,821
 capacitors in 5.4 minutes on one core. The extracted AVSS is one port node
 at the pin, and the rest of the net carries resistance, so the operating
 point shows how far each cell's ground sits above the pin. The figures
-below come from the full-scale deck of ``scripts/block_bench.py`` run on
-that netlist with the 81 shorted dummy npn13G2 removed, outside the make
-targets. A cell's AVSS end is the mean of its six emitter resistors' ground
+below come from the full-scale deck of the linearity bench's first version
+run on that netlist with the 81 shorted dummy npn13G2 removed, outside the
+make targets, before the dummies were tied off. signoff's ``linearity``
+bench now prints the spread at every corner (*Static linearity*). A cell's AVSS end is the mean of its six emitter resistors' ground
 ends, and the spread is that of VB0 - AVSS over the 63 unary cells, whose
 budget is 0.5 mV.
 

@@ -4,8 +4,9 @@ Design review
 Findings F1 to F11 come from the design review of the plan that preceded any
 design work, F12 to F14 from the review of the plan's changes after the unary
 cell was drawn, cases R2-1 onwards from a second review, which read the
-plan and the specification without simulating, and R3-1 to R3-5 from the
-review of the routing plan. Each row names the case that fails,
+plan and the specification without simulating, R3-1 to R3-5 from the
+review of the routing plan, and R4-1 to R4-9 from the review of the
+block's benches, which simulated the extracted block. Each row names the case that fails,
 how severe it is, the fix that the design carries, and the row, test or run
 that covers it. A finding whose part is not built yet says so, and its rows
 stay on the pending list (``signoff/pending``).
@@ -241,7 +242,8 @@ stay on the pending list (``signoff/pending``).
        so no ring carries the current round the array. ``make
        avss-spread`` solves signoff's rc netlist of ``routed_array``: the
        63 cells spread over 0.111 mV against 0.5 mV (2026-12-22, *Routing*).
-       The linearity bench's own row is not built yet (pending).
+       The linearity bench's ``bias_spread`` row holds the block's spread
+       at every corner (R4-2).
    * - R3-5
      - IOUTP and IOUTN lie at the same height in a cell, so H-trees offset
        only in x overlap on TopMetal1.
@@ -252,3 +254,88 @@ stay on the pending list (``signoff/pending``).
        ``routed_tile`` (2 x 2 cells, both trees) and ``routed_array`` are
        clean in signoff's drc and lvs and match on the kit's KLayout LVS
        deck (``make lvs-klayout``).
+   * - R4-1
+     - The 81 dummy npn13G2 had all four terminals on AVSS. With base and
+       emitter on one node the kit's VBIC model returns a NaN temperature
+       in the first Newton steps at 27 C, and the block's tt operating point
+       needed gmin stepping (210 s against 14 s without those devices).
+     - high
+     - Every dummy npn13G2 has base and collector on AVSS and its emitter
+       through rppd: the leg's own chain in the side pieces, a 2 um segment
+       under the row below the grid.
+     - ``rumgrid.checks.base_emitter`` in ``make check-layout`` finds no
+       npn13G2 of the block with base and emitter on one net (1,456
+       devices), and on the extracted netlist of 7969e53 neither.
+       ``tests/test_dummy_tie.py`` runs both ties at 27 C and -40 C. The
+       linearity bench's tt operating point converges in 22 iterations
+       without stepping (*Static linearity*).
+   * - R4-2
+     - The block's AVSS port was one node and the bands reached it only
+       through the array, so the legs' AVSS ends sat 1.4 to 3.2 mV above it
+       and the bottom row ran 0.13 to 0.17 % high.
+     - high
+     - TopMetal2 straps on both sides join every band's ends, a TopMetal1
+       run joins the straps to the block's one AVSS pin, and VB0 is fed
+       into every column.
+     - The ``bias_spread`` row at five corners (0.131 mV at tt against
+       0.5 mV). *Static linearity* gives the bottom row before and after
+       (+0.131 % to +0.006 %) and ``make strap-check`` the straps' rise
+       against the hand ladder (ratios 1.30 and 1.29).
+   * - R4-3
+     - ss_hot and ff_hot needed gmin stepping with or without the dummies.
+     - medium
+     - The bench prints its iterations and stepping. At 125 C it sweeps
+       the temperature up from -40 C in three steps in place of ``op``.
+     - The bench's printed iterations at every corner: 44 and 46 at the
+       hot corners without stepping. *Static linearity*, section
+       Convergence and cost, records six attempts.
+   * - R4-4
+     - A transistor-level SFDR record of the extracted block costs about
+       100 s of one core a nanosecond.
+     - medium
+     - The signoff form rebuilds the output from the block's own runs, and
+       ``make sfdr`` runs a transistor-level record at tt outside CI.
+     - Not built yet: the SFDR issue. The ``sfdr`` row is a stretch row
+       and gates nothing.
+   * - R4-5
+     - The time budget gave the settle transients 40 core-minutes where
+       ten runs cost about 100, and left out the code-0 and code-512
+       operating points.
+     - high
+     - Every run's cost is measured on the block as drawn and printed, and
+       a row enters signoff with it.
+     - CI prints the time of each step and signoff check. The five
+       full-scale operating points take 2.9 core-minutes of analysis. The
+       settle and stress rows are not built yet (the settling issue).
+   * - R4-6
+     - The costs were measured without the dummies, and the new tie had
+       never been simulated.
+     - high
+     - A one-device deck of each tie runs in the tests; the block's costs
+       are measured again as drawn.
+     - ``tests/test_dummy_tie.py`` (8 and 12 iterations at 27 C, 5 at
+       -40 C). On the block as drawn: 22 iterations at tt, ten mismatch
+       samples at tt of which nine converged in 22 iterations and one
+       fell back to gmin stepping (341), and one full-scale transient at
+       tt in 1,048 iterations (*Static linearity*).
+   * - R4-7
+     - signoff's extraction gives VBCAS and the switch lines no
+       resistance, so its settle bench would see every cascode base on one
+       node.
+     - medium
+     - An own settle check adds those resistances from ``klayout.pex``.
+     - Not built yet: the settling issue (pending).
+   * - R4-8
+     - The gradient study's checks measured the wrong things.
+     - medium
+     - One cell raised by 1 K and one rppd by 10 K check the offsets;
+       fields along x, y and a diagonal; a zero-field point is subtracted.
+     - Not built yet: the gradient study.
+   * - R4-9
+     - A signoff SFDR bench sized to its budget buys about 3 ns of block
+       transient, which is not an SFDR.
+     - medium
+     - A coherent FFT of the output rebuilt from the code-1023 currents and
+       the measured full-scale response, compared once with ``make sfdr``.
+     - Not built yet: the SFDR issue. The ``sfdr`` row is a stretch row
+       and gates nothing.

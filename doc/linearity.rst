@@ -87,20 +87,22 @@ linearity-plot`` draws INL and DNL against code in
 Results
 -------
 
-From the bench run outside signoff on 2026-12-22 on the extracted block of
-commit 7969e53 (``signoff extract``), each corner on one core of its own
-while other runs shared the machine. The full scale is the sum of the 67
-switch currents, which equals the sensed IOUTP current within 0.01 %.
+From signoff's spec check in the clean-clone CI run of commit d393c27 on
+2026-12-22 (rows ``inl``, ``dnl``, ``ifs`` and ``bias_spread``). The
+bench run outside signoff on the extraction of 7969e53, the same layout,
+gave the same INL, DNL and bias spread to the digits shown, with ``op``
+and gmin stepping at the hot corners where signoff's run swept the
+temperature (*Convergence and cost*).
 
 ==========  =========  =======  =========  =======  ==========  ===========
 Corner      INL (LSB)  at code  DNL (LSB)  at code  Full scale  Bias spread
                                                     (mA)        (mV)
 ==========  =========  =======  =========  =======  ==========  ===========
 tt          0.0157     31       0.0166     192      1.99593     0.1308
-ss_hot      0.0283     31       0.0295     192      1.98556     0.1312
+ss_hot      0.0283     31       0.0295     192      1.98557     0.1312
 ss_cold     0.0058     936      0.0052     264      1.99560     0.1308
 ff_cold     0.0077     24       0.0077     1000     1.99973     0.1306
-ff_hot      0.0421     31       0.0438     192      1.99743     0.1309
+ff_hot      0.0421     31       0.0438     192      1.99744     0.1309
 Limit       0.5                 0.5                 1.8 to 2.2  0.5
 ==========  =========  =======  =========  =======  ==========  ===========
 
@@ -139,24 +141,71 @@ spread fell from 1.83 to 0.131 mV, and the full scale rose from 1.99075 to
 Convergence and cost
 --------------------
 
-The table gives the bench's operating point in the runs above. The
-analysis time is ngspice's, and the run adds about 17 to 20 s of reading
-the netlist and the OSDI models.
+At tt, ss_cold and ff_cold the bench solves one ``op``. At 125 C it runs
+``dc temp -40 125 55`` in its place, a sweep through -40, 15, 70 and 125 C,
+and reads the last point. The kit's VBIC model starts Newton from junction
+voltages that it sets from the 27 C saturation current and the 125 C
+thermal voltage, about 1.21 V. At 125 C the saturation current is some
+37,000 times larger, so one leg device starts at about 0.8 A and 2.4 W,
+Newton asks its self-heating node for some 290 K, and the run ends in the
+NaN temperature and gmin stepping. A sweep starts that way only at -40 C,
+where the start is harmless, and each later point starts from the last
+solution. The bench prints whatever stepping ngspice starts, so a point
+that falls back to gmin stepping shows in its output.
 
-==========  ==========  =====================  ============  ========
-Corner      Iterations  Stepping               Analysis (s)  Run (s)
-==========  ==========  =====================  ============  ========
-tt          22          none                   7.5           27.4
-ss_cold     21          none                   8.4           24.1
-ff_cold     22          none                   8.2           27.9
-ss_hot      477         dynamic gmin           135.8         151.6
-ff_hot      929         dynamic gmin           265.3         281.8
-==========  ==========  =====================  ============  ========
+The bench's operating point, run outside signoff on the extraction of
+7969e53 (tt, ss_cold and ff_cold) and with the sweep of d393c27 (the hot
+corners), each on one core while other runs shared the machine. The CI run
+of d393c27 printed the same iteration counts.
+The analysis time is ngspice's, and the run adds 17 to 27 s of reading the
+netlist and the OSDI models.
 
-Without the shorted dummies the 27 C and -40 C corners converge by direct
-Newton iteration. At 125 C the kit's npn13G2 reports a NaN temperature in
-the first Newton steps whatever its tie, and ngspice falls back to dynamic
-gmin stepping.
+==========  ======================  ==========  ========  ============  ========
+Corner      Analysis                Iterations  Stepping  Analysis (s)  Run (s)
+==========  ======================  ==========  ========  ============  ========
+tt          op                      22          none      7.5           27.4
+ss_cold     op                      21          none      8.4           24.1
+ff_cold     op                      22          none      8.2           27.9
+ss_hot      dc temp -40 125 55      44          none      73.5          100.0
+ff_hot      dc temp -40 125 55      46          none      75.0          98.8
+==========  ======================  ==========  ========  ============  ========
+
+The five operating points take 173 s of analysis, 2.9 core-minutes, and
+about 4.6 with the reading. The sweep gives the same figures as the
+gmin-stepped op at both hot corners: the same full scale to eight digits,
+every cell's current within 3.2e-7 of its own, and the same INL, DNL and
+bias spread to six digits. A point at 125 C costs 1.6 s an iteration
+against 0.35 s at tt, as every device's temperature terms are evaluated
+again at each point.
+
+Attempts at a direct solution at 125 C, on a copy of the extracted block
+of 6d185e6 without its 81 shorted dummies, one thread each while other
+runs shared the machine:
+
+====================================================  ============  ==========  =========
+Attempt                                               ss_hot        ff_hot      Stepping
+====================================================  ============  ==========  =========
+``op``, the bench's node sets                         477, 134 s    608, 262 s  gmin
+``op`` with ``noopiter``                              471, 129 s    not run     gmin
+node sets on 529 npn13G2 nets from the saved          373, 83 s     1094, 492 s gmin
+gmin-stepped solution of the same corner
+``dc temp 27 125 98``                                 32, 58 s      721, 287 s  none at
+                                                                                ss_hot;
+                                                                                gmin at
+                                                                                ff_hot
+``dc temp -40 125 165``                               501, 130 s    33, 34 s    gmin at
+                                                                                ss_hot;
+                                                                                none at
+                                                                                ff_hot
+``dc temp -40 125 55``                                44, 65 s      46, 63 s    none
+====================================================  ============  ==========  =========
+
+Each cell gives the iterations and the wall time. Node sets at all 27,935
+nodes from the saved solution were stopped after 40 minutes: ngspice clears
+every node-set row by scanning every node, and one matrix load took 84 s.
+On the block as drawn the plain ``op`` took 477 iterations at ss_hot and
+929 at ff_hot, both with dynamic gmin stepping, in the bench run outside
+signoff on the extraction of 7969e53.
 
 Checks of the figures
 ---------------------
@@ -178,14 +227,15 @@ Corner      Bias bench cell   63 15/16 cells      Block before     Block after
             (uA)              (mA)                (mA)             (mA)
 ==========  ================  ==================  ===============  ===============
 tt          31.2046           1.99514             1.99075 (-0.22)  1.99593 (+0.04)
-ss_hot      31.0467           1.98505             1.98099 (-0.20)  1.98556 (+0.03)
+ss_hot      31.0467           1.98505             1.98099 (-0.20)  1.98557 (+0.03)
 ss_cold     31.1995           1.99482             1.99080 (-0.20)  1.99560 (+0.04)
 ff_cold     31.2596           1.99866             1.99388 (-0.24)  1.99973 (+0.05)
-ff_hot      31.2294           1.99673             1.99186 (-0.24)  1.99743 (+0.04)
+ff_hot      31.2294           1.99673             1.99186 (-0.24)  1.99744 (+0.04)
 ==========  ================  ==================  ===============  ===============
 
 The percentages are against the lumped sum. "Before" is ``make
-linearity`` of 2026-12-22 on the block of f321560, "after" the runs above.
+linearity`` of 2026-12-22 on the block of f321560, "after" the CI run of
+d393c27.
 The 0.2 % that the block lost to its ground return is gone, and a factor of
 two or a lost bank would show at once.
 

@@ -1,6 +1,5 @@
 """ngspice runner: corner header, one run, strict reading of printed values"""
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -119,8 +118,6 @@ def test_analysis_time_missing_fails():
 # One run
 
 def test_run_in_its_own_folder(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH", pytrace=False)
     deck = ("* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 1k\n.control\nset num_threads=1\nop\n"
             "print v(b)\nrusage totiter\nrusage time\n.endc\n.end\n")
     run = spice.run(tmp_path / "divider", deck, 60)
@@ -130,12 +127,16 @@ def test_run_in_its_own_folder(tmp_path):
 
 
 def test_run_with_an_error_fails(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH", pytrace=False)
     deck = "* broken\nV1 a 0 2\nX1 a 0 nosuch\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SpiceError, match="exited 1"):
         spice.run(tmp_path / "broken", deck, 60)
     print((tmp_path / "broken" / "ngspice.log").read_text()[-300:])
+
+
+def test_ngspice_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        spice.run(tmp_path / "none", "* none\n.end\n", 10)
 
 
 def test_kit_missing_fails(monkeypatch, tmp_path):
@@ -145,8 +146,6 @@ def test_kit_missing_fails(monkeypatch, tmp_path):
 
 
 def test_run_past_its_time_out_fails(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH", pytrace=False)
     deck = "* slow\nV1 a 0 sin(0 1 1g)\nR1 a 0 1k\n.control\ntran 1f 1u\n.endc\n.end\n"
     with pytest.raises(SpiceError, match="took over"):
         spice.run(tmp_path / "slow", deck, 0.5)

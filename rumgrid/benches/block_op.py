@@ -289,8 +289,12 @@ def shared_solve(netlist, header, share, tag, timeout, init=None):
     netlist's text. A lock makes a second bench wait for the first one's
     result instead of solving again.
     """
+    # signoff titles each bench's copy of the netlist with the bench's name,
+    # so comment lines stay out of the key
     digest = hashlib.sha256(header.encode())
-    digest.update(Path(netlist).read_bytes())
+    for line in Path(netlist).read_bytes().splitlines(keepends=True):
+        if not line.startswith(b"*"):
+            digest.update(line)
     key = f"{tag}_{digest.hexdigest()[:16]}"
     share = Path(share)
     share.mkdir(parents=True, exist_ok=True)

@@ -64,14 +64,15 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make layout` | `build/gds/CELL.gds` for every cell below, and `build/route/trunks.csv` and `switch_lines.csv`, the router's reports; signoff holds the committed copies in `designs/dac10_msb/` equal to them |
 | `make check-repeat` | builds twice and compares the GDS byte for byte |
 | `make schematic` | `build/schematic/unary_array.spice` from the placement; signoff holds the committed `cells/unary_array.spice` equal to it |
-| `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS, the trees' resistance against `trunks.csv`, and the switching order traced through the routed array's switch lines |
+| `make check-layout` | the dummy-row, guard-ring and label-order checks on the array's GDS, the trees' resistance against `trunks.csv`, the switching order traced through the routed array's switch lines, the block's npn13G2 emitter count, and that no npn13G2 of the block's schematic has base and emitter on one net |
 | `make array-plot` | `build/plots/unary_array.png`, `routed_array.png` and `dac10_msb.png`, read back from their GDS: slots numbered through their switch lines, dummies, ring, trees and the bias block and decoupling |
 | `make lvs-klayout` | the kit's KLayout LVS deck on each cell against its schematic, except `unary_array`, whose outputs are joined only in `routed_array` |
 | `make pytest` | the library's tests |
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
-| `make linearity` | full-scale operating point of the rc-extracted block at every corner, each switch's current, and the INL and DNL that they give in switching order (not in CI; `-j2` runs two corners at once) |
+| `make linearity` | signoff's linearity bench at every corner outside signoff: each switch's current from the full-scale operating point of the rc-extracted block, the INL and DNL that they give in switching order, and the VB0 - AVSS spread (`-j2` runs two corners at once) |
 | `make linearity-mc` | the same at tt over mismatch samples 1 to `LINEARITY_SAMPLES` (40), with the worst and mean INL and DNL and how many samples hold 0.5 LSB (not in CI) |
+| `make strap-check` | the rise along each ground strap of the extracted block at tt against the hand calculation (not in CI) |
 | `make linearity-plot` | `build/plots/linearity.png`, INL and DNL against code at every corner that `make linearity` has run |
 | `make settle-study` | the array's full-scale settling at every corner and load with and without the decoupling, and the hand cross-check of the common-node dip and the VBCAS charge (not in CI) |
 
