@@ -120,20 +120,24 @@ Sign-off
 --------
 
 ``dac10_msb`` is a cell of ``signoff/dac10_msb.toml`` with
-``parasitics = "rc"``. It is clean in signoff's drc and lvs (6,012 devices
-with the dummies, 139 ports) and matches on the kit's KLayout LVS deck
+``parasitics = "rc"``. It is clean in signoff's drc and lvs (139 ports;
+its rc netlist holds 6,021 devices, 111,718 wire resistors and 95,109
+capacitors in the CI run of d393c27) and matches on the kit's KLayout LVS deck
 (``make lvs-klayout``), and its ``area`` row is measured. The order check
-of *Routing* traces its switch lines in the routed array. The block's
-electrical rows (linearity, full scale, settling, stress) wait for their
-benches on this netlist and stay on the pending list.
+of *Routing* traces its switch lines in the routed array. The
+``linearity`` and ``fullscale`` benches hold its ``inl``, ``dnl``, ``ifs``
+and ``bias_spread`` rows at five corners (*Static linearity*). The
+mismatch, carry, settling and stress rows wait for their benches and stay
+on the pending list.
 
 Extraction and first operating point
 ------------------------------------
 
-Signoff's rc extraction of the block gives 6,012 devices (1,456 npn13G2,
-4,544 rppd segments, 7 cmim, 5 sg13_lv_nmos), 111,829 wire resistors and
-88,674 capacitors on about 20,600 nodes, in 11 minutes on one core
-(``signoff extract`` of 2026-12-22). One operating point of that netlist
+Signoff's rc extraction of the block before the dummy ties and the
+ground straps gave 6,012 devices (1,456 npn13G2, 4,544 rppd segments,
+7 cmim, 5 sg13_lv_nmos), 111,829 wire resistors and 88,674 capacitors on
+about 20,600 nodes, in 11 minutes on one core (``signoff extract`` of
+2026-12-22 at commit f321560). One operating point of that netlist
 with every switch on its D side, on KLU and one core, gives the full-scale
 current and the cost that the block's benches are sized from. It starts
 VB0, VBCAS and every cell's tail and common node near their levels, as the

@@ -102,27 +102,29 @@ fringe values to the substrate, so it is a lower bound: over the array each
 wire also sees the cells' metal below it. The summary lines give each
 tree's total wire capacitance, each segment counted once.
 
-From ``make layout`` of 2026-12-22:
+From ``make layout`` of 2026-12-22 at commit d393c27, with the bottom
+dummy row 3.53 um taller than when the trees were first drawn:
 
 ===================  ===========  ===========  =========  ==========  ===========
 Leaves               Resistance   TopMetal1    TopMetal2  Cuts        Path C
                      (ohm)        (um)         (um)       (Via1-4,    (fF)
                                                           TV1, TV2)
 ===================  ===========  ===========  =========  ==========  ===========
-63 unary, IOUTP      21.2342      149.1        480.41     16, 4, 7    45.89
-63 unary, IOUTN      21.2922      153.1        484.41     16, 4, 7    46.51
-bank, IOUTP          17.9952      149.1        480.41     8, 4, 7     46.78
-bank, IOUTN          17.8860      153.1        484.41     8, 4, 7     47.29
+63 unary, IOUTP      21.2536      149.1        483.94     16, 4, 7    46.14
+63 unary, IOUTN      21.3116      153.1        487.94     16, 4, 7    46.75
+bank, IOUTP          18.0146      149.1        483.94     8, 4, 7     47.03
+bank, IOUTN          17.9054      153.1        487.94     8, 4, 7     47.53
 ===================  ===========  ===========  =========  ==========  ===========
 
 The 63 unary leaves of each tree agree to the last printed digit, well
-inside the 1 % that the report must hold. Of a unary leaf's 21.23 ohm,
+inside the 1 % that the report must hold. Of a unary leaf's 21.25 ohm,
 17.25 ohm are cuts (9.0 in the Via1 to Via4 arrays, 0.55 in TopVia1 and
 7.7 in the seven single TopVia2) and 4.0 ohm is wire. The bank's leaves
 are lower because they start on Metal3 and skip Via1 and Via2, and they
 add 14.3 and 12.4 um of Metal5 stub. The trees' wire capacitance to the
-substrate is 351.2 fF for IOUTP and 373.4 fF for IOUTN. Signoff's rc
-extraction of ``routed_array`` gives 24,514 fF of wiring in all.
+substrate is 351.5 fF for IOUTP and 373.7 fF for IOUTN. Signoff's rc
+extraction of ``routed_array`` gave 24,514 fF of wiring in all before the
+dummy row grew (CI run of f321560).
 
 Resistance cross-check
 ----------------------
@@ -136,22 +138,23 @@ counting, the same sheet and cut values) and compares the pin-to-leaf
 resistance with the report. It runs in ``make check-layout`` and fails
 beyond 10 %.
 
-From ``make check-layout`` on 2026-12-22:
+From ``make check-layout`` on 2026-12-22 at commit d393c27:
 
 =====  =========  ======  ===========  ============  =====
 Tree   Leaf       Slot    Report       Extracted     Ratio
                           (ohm)        (ohm)
 =====  =========  ======  ===========  ============  =====
-IOUTP  4          (4, 3)  21.234       21.256        0.999
-IOUTP  6          (7, 7)  21.234       21.256        0.999
-IOUTP  bank       (3, 4)  17.995       17.963        1.002
-IOUTN  4          (4, 3)  21.292       21.278        1.001
-IOUTN  6          (7, 7)  21.292       21.278        1.001
-IOUTN  bank       (3, 4)  17.886       17.818        1.004
+IOUTP  4          (4, 3)  21.254       21.275        0.999
+IOUTP  6          (7, 7)  21.254       21.275        0.999
+IOUTP  bank       (3, 4)  18.015       17.983        1.002
+IOUTN  4          (4, 3)  21.312       21.297        1.001
+IOUTN  6          (7, 7)  21.312       21.297        1.001
+IOUTN  bank       (3, 4)  17.905       17.837        1.004
 =====  =========  ======  ===========  ============  =====
 
 Sequence 4 is the unary leaf nearest the centre and 6 the one farthest from
-the pin. Every one of the 128 leaves agrees within 0.4 % (``--leaves all``).
+the pin. Every one of the 128 leaves agreed within 0.4 % (``--leaves all``)
+before the dummy row grew; that run was not repeated.
 The extraction takes about 4 s.
 
 What the missing resistance changes
