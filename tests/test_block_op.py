@@ -172,9 +172,9 @@ def test_spread_needs_two_finite_cells(offsets):
 
 # Shared run
 
-def test_second_bench_takes_the_first_ones_solution(tmp_path, monkeypatch):
-    netlist = tmp_path / "block.spice"
-    netlist.write_text(legs())
+@pytest.fixture
+def solves(monkeypatch):
+    """Folders that the stand-in solver was asked to solve in."""
     calls = []
 
     def fake_solve(path, header, folder, timeout, init=None):
@@ -184,30 +184,27 @@ def test_second_bench_takes_the_first_ones_solution(tmp_path, monkeypatch):
                                  analysis_s=11.0, wall_s=30.0, folder=str(folder))
 
     monkeypatch.setattr(block_op, "solve", fake_solve)
+    return calls
+
+
+def test_second_bench_takes_the_first_ones_solution(tmp_path, solves):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(legs())
     first = shared_solve(netlist, "* tt\n", tmp_path / "share", "tt", 60)
     second = shared_solve(netlist, "* tt\n", tmp_path / "share", "tt", 60)
     other = shared_solve(netlist, "* ss_hot\n", tmp_path / "share", "ss_hot", 60)
-    print(f"{len(calls)} solves for three asks")
-    assert len(calls) == 2 and second == first and other.folder != first.folder
+    print(f"{len(solves)} solves for three asks")
+    assert len(solves) == 2 and second == first and other.folder != first.folder
     stored = json.loads((tmp_path / "share" / first.folder.split("/")[-1] / "solution.json").read_text())
     assert stored["iterations"] == 22
 
 
-def test_copies_that_differ_in_comments_share_one_run(tmp_path, monkeypatch):
-    calls = []
-
-    def fake_solve(path, header, folder, timeout, init=None):
-        calls.append(folder)
-        return block_op.Solution(currents={}, ioutp_a=1e-5, ioutn_a=0.0, offsets={1: 1.46},
-                                 iterations=22, stepping=[], analysis_s=1.0, wall_s=2.0,
-                                 folder=str(folder))
-
-    monkeypatch.setattr(block_op, "solve", fake_solve)
+def test_copies_that_differ_in_comments_share_one_run(tmp_path, solves):
     first, second, changed = (tmp_path / name for name in ("a.spice", "b.spice", "c.spice"))
     first.write_text("* The cells of bench linearity\n" + legs())
     second.write_text("* The cells of bench fullscale\n" + legs())
     changed.write_text("* The cells of bench fullscale\n" + legs(chain=4))
     for path in (first, second, changed):
         shared_solve(path, "* tt\n", tmp_path / "share", "tt", 60)
-    print(f"{len(calls)} solves for two copies and one changed netlist")
-    assert len(calls) == 2
+    print(f"{len(solves)} solves for two copies and one changed netlist")
+    assert len(solves) == 2

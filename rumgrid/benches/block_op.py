@@ -15,7 +15,7 @@ from rumgrid.measure.avss import parse_netlist
 CELLS = 63
 BITS = 4
 SUBCKT = "dac10_msb"
-# ports of the block in the order of its subckt line up to the switches
+# the deck's node on each port of the block but the switch inputs
 PORTS = {"avdd": "avdd", "avss": "0", "iref": "iref", "ioutp": "ioutp", "ioutn": "ioutn"}
 TAIL = re.compile(r"xarray_x(\d+)_tail(__\S*)?$")
 TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)

@@ -20,6 +20,7 @@ class Setting:
     out: Path
     share: Path
     timeout: float
+    shared: bool
     save: bool = False
 
 
@@ -52,7 +53,7 @@ def setting(args):
         header = spice.corner_header(corners[args.corner], spice.kit_root(), args.seed)
         return Setting(Path(netlist), header, args.corner,
                        "" if args.seed is None else str(args.seed), out, out / "op", args.timeout,
-                       args.save_voltages)
+                       shared=False, save=args.save_voltages)
 
     # Under signoff every bench of a corner and sample shares one operating point
     if args.save_voltages:
@@ -65,19 +66,19 @@ def setting(args):
         raise BenchError("SIGNOFF_CORNER is not set")
     return Setting(Path(netlist), Path(path).read_text(), corner,
                    os.environ.get("SIGNOFF_SEED", ""), out, out.parents[1] / "block_op",
-                   args.timeout)
+                   args.timeout, shared=True)
 
 
 def operating_point(setting):
     """The full-scale operating point of the setting's netlist, solved or shared."""
     init = spice.spiceinit(spice.kit_root())
     tag = setting.corner + (f"_seed{setting.seed}" if setting.seed else "")
-    if setting.share == setting.out / "op":
-        solution = solve(setting.netlist, setting.header, setting.share, setting.timeout, init,
-                         setting.save)
-    else:
+    if setting.shared:
         solution = shared_solve(setting.netlist, setting.header, setting.share, tag,
                                 setting.timeout, init)
+    else:
+        solution = solve(setting.netlist, setting.header, setting.share, setting.timeout, init,
+                         setting.save)
     for line in report(solution, tag):
         print(line, flush=True)
     return solution

@@ -66,18 +66,13 @@ def compare(nodes, bands, current, width):
 
 def geometry(gds_path):
     """Bottom and top of every band, and the two straps' boxes of the drawn block, in um."""
-    import klayout.db as db
-
     from rumgrid.block import STRAP_WIDTH, band_rows, ground_return
+    from rumgrid.checks import gds
 
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise MeasureError(f"{gds_path}: cannot read: {error}") from None
-    array = layout.cell("routed_array")
-    if array is None:
-        raise MeasureError(f"{gds_path} has no routed_array")
+        _, array = gds.load(gds_path, "routed_array")
+    except gds.CheckError as error:
+        raise MeasureError(str(error)) from None
     bands = band_rows(array)
     left, right, _ = ground_return(array.dbbox(), bands)
     boxes = [(box.left, box.bottom, box.right, box.top) for box in (left, right)]
