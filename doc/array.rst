@@ -133,8 +133,9 @@ Decoupling of VB0 and VBCAS, 9.96 pF each    48.2 x 289.5 um, 13,954 um2
 Block estimate                               205,211 um2 (0.205 mm2)
 ===========================================  ==================================
 
-The estimate leaves about 95,000 um2 of the 0.3 mm2 limit for the space
-between the bias and the array and for the pins. *Full-scale settling and
+The estimate counts no wiring between the parts. The drawn block, with
+its ground straps, the run below the array and the gaps, is 254,222 um2
+(*The block*), under the 0.3 mm2 limit. *Full-scale settling and
 decoupling* says where the capacitors sit.
 Full-size dummy slots would have made the array alone 0.253 mm2.
 
