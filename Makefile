@@ -17,7 +17,7 @@ TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-kla
   avss-spread
 
 .PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
-  clean lvs-klayout sequence-plots scaling settle-study avss-spread linearity linearity-netlist linearity-plot linearity-mc strap-check
+  clean lvs-klayout sequence-plots scaling settle-study avss-spread linearity linearity-netlist linearity-plot mc carry-check strap-check
 
 all: layout sequence schematic signoff
 
@@ -134,18 +134,32 @@ linearity-%:
 	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner $* \
 	  --out $(LINEARITY_DIR)/$*
 
-# The same at tt over mismatch samples, seeds 1 to LINEARITY_SAMPLES, and the
-# distribution of INL and DNL
-LINEARITY_SAMPLES ?= 40
-LINEARITY_SEEDS = $(shell seq 1 $(LINEARITY_SAMPLES))
+# The step at one major carry from two separate operating points against the
+# carry sweep's step there (needs make linearity-tt)
+CARRY_PAIR ?= 32
 
-linearity-mc: linearity-netlist
-	$(MAKE) --no-print-directory $(LINEARITY_SEEDS:%=linearity-sample-%)
-	$(PYTHON) -m rumgrid.measure.linearity $(LINEARITY_SEEDS:%=$(LINEARITY_DIR)/mc/%/currents.csv)
+carry-check:
+	$(PYTHON) -m rumgrid.benches.carry --netlist build/extracted/dac10_msb.spice --corner tt \
+	  --sweep $(LINEARITY_DIR)/tt/carry.csv --pair $(CARRY_PAIR) --out build/carry_check
 
-linearity-sample-%:
-	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner tt \
-	  --seed $* --out $(LINEARITY_DIR)/mc/$*
+# Mismatch samples of the linearity bench at tt beyond CI's 40: shards of
+# MC_SHARD samples, each an independent signoff sim with its own draw
+# (seeds 10000 s + 1 on), so make -j runs them side by side; then INL and DNL
+# over all samples and their histogram
+SAMPLES ?= 200
+MC_SHARD ?= 50
+MC_DIR := build/mc
+MC_SHARDS = $(shell seq 1 $$(( ($(SAMPLES) + $(MC_SHARD) - 1) / $(MC_SHARD) )))
+
+mc: $(MC_SHARDS:%=mc-shard-%)
+	$(PYTHON) -m rumgrid.mc $(MC_SHARDS:%=$(MC_DIR)/shard_%) --samples $(SAMPLES) --out $(MC_DIR)
+
+mc-shard-%: layout
+	@left=$$(( $(SAMPLES) - ($* - 1) * $(MC_SHARD) )); \
+	count=$$(( left < $(MC_SHARD) ? left : $(MC_SHARD) )); \
+	echo "shard $*: $$count samples"; mkdir -p $(MC_DIR); \
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples $$count --seed $* -j 1 \
+	  --out $(MC_DIR)/shard_$* > $(MC_DIR)/shard_$*.log 2>&1 || { tail -20 $(MC_DIR)/shard_$*.log; exit 1; }
 
 # Rise along each ground strap at tt in the extracted block against the hand
 # calculation; reads the node places of signoff's extraction

@@ -2,7 +2,9 @@
 
 import pytest
 
-from rumgrid.benches import block_op, fullscale, linearity, run
+from rumgrid import spice
+from rumgrid.benches import block_op, carry, fullscale, linearity, run
+from rumgrid.measure.linearity import CARRY_CODES, levels
 
 CELL = 31.28e-6
 
@@ -38,9 +40,25 @@ def printed(text):
             for line in text.splitlines() if " = " in line}
 
 
+def fake_sweep(offset_lsb=0.0):
+    """A carry sweep that finds the loop's levels, with code 512 moved by offset_lsb."""
+    def sweep(netlist, header, folder, timeout, init=None):
+        currents = solution(folder, low_cell=1).currents
+        unary = [currents[f"U{k}"] for k in range(1, 64)]
+        bits = [currents[f"B{bit}"] for bit in range(4)]
+        loop = levels(unary, bits)
+        measured = loop[CARRY_CODES]
+        measured[CARRY_CODES.index(512)] += offset_lsb * (loop[-1] - loop[0]) / 1023
+        text = "Total iterations = 1500\nTotal analysis time (seconds) = 300.0\n"
+        return measured, spice.Run(folder, text, 310.0)
+    return sweep
+
+
 def test_figures_by_hand(signoff_run, monkeypatch, capsys):
     # cell 1 switches first and is 1 % low: INL is 0.01 x 16 LSB less its share of the line
     monkeypatch.setattr(run, "operating_point", lambda setting: solution(setting.out, low_cell=1))
+    monkeypatch.setattr(carry, "sweep", fake_sweep(0.03))
+    monkeypatch.setattr(spice, "kit_root", lambda: signoff_run)
     assert linearity.main([]) == 0
     figures = printed(capsys.readouterr().out)
     lsb_per_cell = 16 * 1023 / (1023 - 0.16)
@@ -51,6 +69,22 @@ def test_figures_by_hand(signoff_run, monkeypatch, capsys):
     assert figures["op_iterations"] == 22
     assert (signoff_run / "curve.csv").is_file() and (signoff_run / "offsets.csv").is_file()
 
+    # The carry gap is the step at 512 against the loop's
+    assert figures["carry_gap_lsb"] == pytest.approx(0.03, rel=1e-3)
+    assert figures["carry_gap_u"] == 32 and figures["carry_iterations"] == 1500
+    assert (signoff_run / "carry.csv").read_text().startswith("code,amps\n15,")
+
+
+def test_no_carry_sweep_where_inl_misses(signoff_run, monkeypatch, capsys):
+    low = solution(signoff_run, low_cell=1)
+    low.currents["U1"] = CELL * 0.95
+    monkeypatch.setattr(run, "operating_point", lambda setting: low)
+    monkeypatch.setattr(carry, "sweep", lambda *args: pytest.fail("must not sweep"))
+    assert linearity.main([]) == 0
+    out = capsys.readouterr().out
+    assert printed(out)["inl_lsb"] > 0.5
+    assert "no carry sweep" in out and "carry_gap_lsb" not in out
+
 
 def test_fullscale_prints_ioutp(signoff_run, monkeypatch, capsys):
     monkeypatch.setattr(run, "operating_point", lambda setting: solution(setting.out))
@@ -59,11 +93,13 @@ def test_fullscale_prints_ioutp(signoff_run, monkeypatch, capsys):
     assert figures["ifs_ma"] == pytest.approx(63 * CELL * 1e3 + 15 / 16 * CELL * 1e3, rel=1e-6)
 
 
-def test_mismatch_sample_under_signoff_fails(signoff_run, monkeypatch, capsys):
+def test_mismatch_sample_has_no_carry_sweep(signoff_run, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
-    monkeypatch.setattr(run, "operating_point", lambda setting: pytest.fail("must not solve"))
-    assert linearity.main([]) == 1
-    assert "not run under signoff" in capsys.readouterr().out
+    monkeypatch.setattr(run, "operating_point", lambda setting: solution(setting.out))
+    monkeypatch.setattr(carry, "sweep", lambda *args: pytest.fail("must not sweep"))
+    assert linearity.main([]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["inl_lsb"] < 0.01 and "carry_gap_lsb" not in figures
 
 
 @pytest.mark.parametrize("missing", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER"])

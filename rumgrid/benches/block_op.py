@@ -1,6 +1,7 @@
 """Full-scale operating point of the extracted dac10_msb"""
 
 import fcntl
+import math
 import hashlib
 import json
 import re
@@ -19,15 +20,17 @@ SUBCKT = "dac10_msb"
 PORTS = {"avdd": "avdd", "avss": "0", "iref": "iref", "ioutp": "ioutp", "ioutn": "ioutn"}
 TAIL = re.compile(r"xarray_x(\d+)_tail(__\S*)?$")
 TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+MISMATCH_LINE = re.compile(r"^\.lib\s+\S+\s+\S+_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
 # At 125 C the kit's VBIC model starts Newton from junction voltages set with
 # the 27 C saturation current and the 125 C thermal voltage, about 1.2 V, and
 # the first step throws the self-heating far out, so a direct operating point
 # falls back to gmin stepping. Above this temperature the bench sweeps the
 # temperature up from the coldest corner instead, each point starting from the
-# last solution.
+# last solution. A mismatch sample does the same at any temperature, because
+# about one in twelve falls back to gmin stepping from a direct start at 27 C.
 DIRECT_UP_TO = 27.0
 SWEEP_FROM = -40.0
-SWEEP_STEPS = 3
+SWEEP_STEP = 67.0
 
 
 class BenchError(MeasureError):
@@ -182,41 +185,64 @@ def temperature(header):
         raise BenchError(f".temp {found[0]} is not a number") from None
 
 
-def analysis(temp):
+def is_sample(header):
+    """A header that reads the kit's mismatch sections draws a sample."""
+    return bool(MISMATCH_LINE.search(header))
+
+
+def analysis(temp, sample=False):
     """The analysis line, and the index suffix that reads its last point."""
-    if temp <= DIRECT_UP_TO:
+    if temp <= DIRECT_UP_TO and not sample:
         return "op", ""
-    step = (temp - SWEEP_FROM) / SWEEP_STEPS
+    if temp <= SWEEP_FROM:
+        raise BenchError(f"{temp:g} C is not above the sweep's start, {SWEEP_FROM:g} C")
+    steps = math.ceil((temp - SWEEP_FROM) / SWEEP_STEP - 1e-9)
+    step = (temp - SWEEP_FROM) / steps
     return f"dc temp {SWEEP_FROM:g} {temp:g} {step:g}", "[last]"
 
 
-def write_deck(header, netlist, probes, voltages=(), save=False):
-    """Every switch on its D side, both outputs to AVDD through rload and a sense source."""
-    high = [f"D{k}" for k in range(1, CELLS + 1)] + [f"B{bit}" for bit in range(BITS)]
-    low = [f"DB{k}" for k in range(1, CELLS + 1)] + [f"BB{bit}" for bit in range(BITS)]
-    switches = [name for k in range(1, CELLS + 1) for name in (f"D{k}", f"DB{k}")]
-    switches += [f"B{bit}" for bit in range(BITS)] + [f"BB{bit}" for bit in range(BITS)]
+def switches():
+    """The block's switch pins in port order."""
+    pins = [name for k in range(1, CELLS + 1) for name in (f"D{k}", f"DB{k}")]
+    return pins + [f"B{bit}" for bit in range(BITS)] + [f"BB{bit}" for bit in range(BITS)]
+
+
+def bench_lines(title, header, netlist, drive):
+    """Supply, reference, loads, the switch drive and the block, with the node sets."""
     lines = [
-        "* dac10_msb at full scale, extracted", header.rstrip(),
+        title, header.rstrip(),
         f".include {netlist}",
         ".param vh={vdd-0.35} vl={vdd-0.75}",
         "VDD AVDD 0 {vdd}",
         "IREF AVDD IREF {iref}",
-        "VH HI 0 {vh}",
-        "VL LO 0 {vl}",
         "VSP AVDD OP 0",
         "RLP OP IOUTP {rload}",
         "VSN AVDD ON 0",
         "RLN ON IOUTN {rload}",
     ]
-    lines += [f"R{name} HI {name} {{rdrive}}" for name in high]
-    lines += [f"R{name} LO {name} {{rdrive}}" for name in low]
-    lines.append("XBLOCK AVDD 0 IREF IOUTP IOUTN " + " ".join(switches) + f" {SUBCKT}")
+    lines += drive
+    lines.append("XBLOCK AVDD 0 IREF IOUTP IOUTN " + " ".join(switches()) + f" {SUBCKT}")
     lines.append(".options reltol=1e-5 klu")
     nodes = starts()
     lines += [".nodeset " + " ".join(nodes[i:i + 4]) for i in range(0, len(nodes), 4)]
+    return lines
 
-    line, last = analysis(temperature(header))
+
+def full_scale_drive():
+    """Every switch on its D side."""
+    high = [f"D{k}" for k in range(1, CELLS + 1)] + [f"B{bit}" for bit in range(BITS)]
+    low = [f"DB{k}" for k in range(1, CELLS + 1)] + [f"BB{bit}" for bit in range(BITS)]
+    lines = ["VH HI 0 {vh}", "VL LO 0 {vl}"]
+    lines += [f"R{name} HI {name} {{rdrive}}" for name in high]
+    lines += [f"R{name} LO {name} {{rdrive}}" for name in low]
+    return lines
+
+
+def write_deck(header, netlist, probes, voltages=(), save=False):
+    """Full scale, both outputs to AVDD through rload and a sense source."""
+    lines = bench_lines("* dac10_msb at full scale, extracted", header, netlist,
+                        full_scale_drive())
+    line, last = analysis(temperature(header), is_sample(header))
     lines += [".control", "set num_threads=1", line]
     if last:
         lines.append("let last = length(i(vsp)) - 1")
@@ -232,8 +258,9 @@ def write_deck(header, netlist, probes, voltages=(), save=False):
 
 AIDS = ("KLU, reltol 1e-5, one thread; node sets on VB0, VBCAS, IREF, two bias nodes and the "
         f"tail and common node of every cell and bit ({5 + 2 * (CELLS + BITS)} nodes); "
-        f"above {DIRECT_UP_TO:g} C a temperature sweep from {SWEEP_FROM:g} C in {SWEEP_STEPS} "
-        "steps in place of op; no stepping asked for")
+        f"above {DIRECT_UP_TO:g} C, and for every mismatch sample, a temperature sweep up from "
+        f"{SWEEP_FROM:g} C in steps of at most {SWEEP_STEP:g} K in place of op; "
+        "no stepping asked for")
 
 
 # Solve
@@ -267,7 +294,7 @@ def solve(netlist, header, folder, timeout, init=None, save=False):
     cells = leg_nodes(text, str(netlist))
     voltages = spread_names(cells)
     deck = write_deck(header, Path(netlist).resolve(), probes, voltages, save)
-    line, last = analysis(temperature(header))
+    line, last = analysis(temperature(header), is_sample(header))
     print(f"block_op: {len(probes)} switch probes, {len(voltages)} bias nodes, {line}, solving in "
           f"{folder}", flush=True)
     result = spice.run(folder, deck, timeout, init)
