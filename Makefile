@@ -17,7 +17,8 @@ TEST_STEPS := layout sequence schematic check-layout pytest check-repeat lvs-kla
   avss-spread
 
 .PHONY: all layout sequence schematic check-layout array-plot check-repeat pytest test signoff \
-  clean lvs-klayout sequence-plots scaling settle-study avss-spread linearity linearity-netlist linearity-plot mc carry-check strap-check
+  clean lvs-klayout sequence-plots scaling settle-study avss-spread linearity linearity-netlist \
+  linearity-plot mc carry carry-check strap-check
 
 all: layout sequence schematic signoff
 
@@ -134,13 +135,25 @@ linearity-%:
 	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner $* \
 	  --out $(LINEARITY_DIR)/$*
 
+# The linearity bench with the 63 major carries swept at transistor level at
+# every corner, each sweep minutes long; outside CI. make -j2 runs two
+# corners at once.
+CARRY_DIR := build/carry
+
+carry: linearity-netlist
+	$(MAKE) --no-print-directory $(LINEARITY_CORNERS:%=carry-%)
+
+carry-%:
+	$(PYTHON) -m rumgrid.benches.linearity --netlist build/extracted/dac10_msb.spice --corner $* \
+	  --carry --out $(CARRY_DIR)/$*
+
 # The step at one major carry from two separate operating points against the
-# carry sweep's step there (needs make linearity-tt)
+# carry sweep's step there (needs make carry-tt)
 CARRY_PAIR ?= 32
 
 carry-check:
 	$(PYTHON) -m rumgrid.benches.carry --netlist build/extracted/dac10_msb.spice --corner tt \
-	  --sweep $(LINEARITY_DIR)/tt/carry.csv --pair $(CARRY_PAIR) --out build/carry_check
+	  --sweep $(CARRY_DIR)/tt/carry.csv --pair $(CARRY_PAIR) --out build/carry_check
 
 # Mismatch samples of the linearity bench at tt beyond CI's 40: shards of
 # MC_SHARD samples, each an independent signoff sim with its own draw

@@ -27,9 +27,10 @@ extracted netlist at every corner:
 Bench           Command                              Prints
 ==============  ===================================  ===========================
 ``linearity``   ``python3 -m rumgrid.benches.        ``inl_lsb``, ``dnl_lsb``,
-                linearity``                          ``bias_spread_mv``, and the
+                linearity``                          ``bias_spread_mv``,
+                                                     ``carry_gap_lsb``, and the
                                                      codes, Newton iterations
-                                                     and time of the run
+                                                     and time of each run
 ``fullscale``   ``python3 -m rumgrid.benches.        ``ifs_ma``, the IOUTP
                 fullscale``                          current at code 1023
 ==============  ===================================  ===========================
@@ -37,9 +38,10 @@ Bench           Command                              Prints
 Both read one operating point. Under signoff the first bench of a corner to
 ask for it solves it in ``block_op/`` beside the benches' run folders, under
 a key of the corner's header and the netlist's text, and the other waits on
-a lock and reads the stored result. The rows ``inl``, ``dnl``, ``ifs`` and
-the block's own ``bias_spread`` (at most 0.5 mV) judge the figures at all
-five corners.
+a lock and reads the stored result. The rows ``inl``, ``dnl``, ``ifs``,
+``carry_gap`` and the block's own ``bias_spread`` (at most 0.5 mV) judge
+the figures at all five corners, and ``inl_mc`` and ``dnl_mc`` at 40
+mismatch samples at tt.
 
 ``rumgrid/benches/block_op.py`` finds the D-side switch of every unary cell
 and bit in the extracted netlist by the pin on its base (D1 to D63, B0 to
@@ -70,9 +72,11 @@ corner header, the run in a folder of its own and the strict reading of
 printed values that these benches and the scaling and settling studies
 share.
 
-Mismatch samples (rows ``inl_mc`` and ``dnl_mc``) are not run under signoff
-yet: the bench refuses a sample there, and the two rows stay on the pending
-list. ``make linearity-mc`` runs samples outside signoff.
+A mismatch sample (rows ``inl_mc`` and ``dnl_mc``, 40 fixed seeds at tt)
+runs the same deck on the kit's mismatch sections. It solves no ``op``
+but sweeps the temperature up from -40 C to the corner's in one step,
+because about one sample in twelve falls back to gmin stepping from a
+direct start at 27 C (*Over mismatch*). A sample has no carry sweep.
 
 You can run the bench outside signoff on every corner with::
 

@@ -163,6 +163,9 @@ def test_deck_sweeps_every_point():
     deck = carry.write_deck("* tt\n.temp 27\n", "/tmp/none.spice")
     assert "\ndc vidx 0 126 1\n" in deck and "\nBTNOW TNOW 0 V = time\n" in deck
     assert "wrdata carry.txt i(vsp) v(tnow)" in deck and "rusage totiter" in deck
+
+    # Eight digits of 2 mA would leave 5e-6 LSB of resolution
+    assert "\nset numdgt=12\n" in deck
     assert deck.count("\nBSD") == 126 and "XBLOCK AVDD 0 IREF IOUTP IOUTN D1 DB1" in deck
 
 

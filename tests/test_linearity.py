@@ -297,31 +297,3 @@ def test_curve_plot_refuses_a_short_curve(tmp_path):
     with pytest.raises(MeasureError):
         read_curve(curve)
     print("short and garbled curves: refused")
-
-
-# Summary over mismatch samples
-
-def test_summary_counts_samples_past_the_limit(tmp_path, capsys):
-    paths = []
-    for index, target in enumerate([0.499, 0.501, 0.2]):
-        unary = ideal_unary()
-        unary[30] += target * 1023 / (527 - target)
-        paths.append(str(write(tmp_path / f"s{index}.csv", currents_lines(unary * UA, BITS * UA))))
-    # One cell high by h = 0.388, 0.968 and 0.973 uA: the step onto it has DNL
-    # 1022 h / (1023 + h), so only the first sample holds both rows at 0.5 LSB
-    high = 0.501 * 1023 / (527 - 0.501)
-    for order in (paths, paths[::-1]):
-        assert main(order) == 0
-        figure = printed(capsys)
-        print(figure)
-        assert figure["samples"] == 3 and figure["passing"] == 1
-        assert figure["inl_worst_lsb"] == pytest.approx(0.501, rel=1e-5)
-        assert figure["dnl_worst_lsb"] == pytest.approx(1022 * high / (1023 + high), rel=1e-5)
-
-
-def test_summary_fails_on_a_garbled_sample(tmp_path, capsys):
-    good = write(tmp_path / "good.csv", currents_lines(ideal_unary() * UA, BITS * UA))
-    bad = write(tmp_path / "bad.csv", ["name,amps", "U1,x"])
-    assert main([str(good), str(bad)]) == 1
-    assert main([str(good), str(good), "--curve", str(tmp_path / "c.csv")]) == 1
-    print(capsys.readouterr().err)

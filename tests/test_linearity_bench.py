@@ -59,7 +59,7 @@ def test_figures_by_hand(signoff_run, monkeypatch, capsys):
     monkeypatch.setattr(run, "operating_point", lambda setting: solution(setting.out, low_cell=1))
     monkeypatch.setattr(carry, "sweep", fake_sweep(0.03))
     monkeypatch.setattr(spice, "kit_root", lambda: signoff_run)
-    assert linearity.main([]) == 0
+    assert linearity.main(["--carry"]) == 0
     figures = printed(capsys.readouterr().out)
     lsb_per_cell = 16 * 1023 / (1023 - 0.16)
     expected = 0.01 * lsb_per_cell * (1 - 16 / 1023)
@@ -75,15 +75,11 @@ def test_figures_by_hand(signoff_run, monkeypatch, capsys):
     assert (signoff_run / "carry.csv").read_text().startswith("code,amps\n15,")
 
 
-def test_no_carry_sweep_where_inl_misses(signoff_run, monkeypatch, capsys):
-    low = solution(signoff_run, low_cell=1)
-    low.currents["U1"] = CELL * 0.95
-    monkeypatch.setattr(run, "operating_point", lambda setting: low)
+def test_no_carry_sweep_unless_asked(signoff_run, monkeypatch, capsys):
+    monkeypatch.setattr(run, "operating_point", lambda setting: solution(setting.out))
     monkeypatch.setattr(carry, "sweep", lambda *args: pytest.fail("must not sweep"))
     assert linearity.main([]) == 0
-    out = capsys.readouterr().out
-    assert printed(out)["inl_lsb"] > 0.5
-    assert "no carry sweep" in out and "carry_gap_lsb" not in out
+    assert "carry_gap_lsb" not in capsys.readouterr().out
 
 
 def test_fullscale_prints_ioutp(signoff_run, monkeypatch, capsys):

@@ -65,7 +65,8 @@ def write_deck(header, netlist):
     # 125 C the first point always does
     lines.append(".options noopiter")
     lines += [".control", "set num_threads=1", f"dc vidx 0 {POINTS} 1",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {SWEEP_FILE} i(vsp) v(tnow)",
+              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              f"wrdata {SWEEP_FILE} i(vsp) v(tnow)",
               "rusage totiter", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -142,7 +143,8 @@ def code_drive(code):
 def write_code_deck(header, netlist, code):
     lines = bench_lines(f"* dac10_msb at code {code}, extracted", header, netlist,
                         code_drive(code))
-    lines += [".control", "set num_threads=1", "op", "let iout_a = i(vsp)", "print iout_a",
+    lines += [".control", "set num_threads=1", "set numdgt=12", "op", "let iout_a = i(vsp)",
+              "print iout_a",
               "rusage totiter", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

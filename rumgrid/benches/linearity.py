@@ -1,7 +1,6 @@
 """Linearity bench of dac10_msb: INL, DNL and the bias spread at full scale"""
 
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -23,27 +22,18 @@ def spread(offsets):
     return float(values[high] - values[low]) * 1e3, numbers[high], numbers[low]
 
 
-def row_limit(path, name):
-    """The largest value that a row of the specification allows."""
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: {error}") from None
-    rows = [row for row in limits.get("spec", []) if row.get("name") == name]
-    if len(rows) != 1 or "max" not in rows[0]:
-        raise MeasureError(f"{path}: no single row {name} with a max")
-    return float(rows[0]["max"])
-
-
 def write_measured(path, measured):
     lines = ["code,amps"] + [f"{code},{value:.10e}" for code, value in zip(CARRY_CODES, measured)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
-    args = run.parser("Full-scale operating point of the extracted dac10_msb; each switch's "
-                      "current summed in switching order into INL and DNL, and the spread of "
-                      "VB0 - AVSS over the cells.").parse_args(argv)
+    options = run.parser("Full-scale operating point of the extracted dac10_msb; each switch's "
+                         "current summed in switching order into INL and DNL, and the spread of "
+                         "VB0 - AVSS over the cells.")
+    options.add_argument("--carry", action="store_true",
+                         help="also sweep the 63 major carries at transistor level (minutes)")
+    args = options.parse_args(argv)
     try:
         setting = run.setting(args)
 
@@ -58,17 +48,9 @@ def main(argv=None):
         results = figures(output)
         spread_mv, high, low = spread(solution.offsets)
 
-        # Major carries at transistor level, at the corners only. The sweep
-        # costs minutes, and where the loop's own INL or DNL already misses
-        # its limit the corner has failed, so it is left out there.
+        # Major carries at transistor level, on request
         gap = None
-        limit = row_limit(args.limits, "inl"), row_limit(args.limits, "dnl")
-        missed = results["inl_lsb"] > limit[0] or results["dnl_lsb"] > limit[1]
-        if missed and not setting.seed:
-            print(f"linearity: INL {results['inl_lsb']:.4f} LSB or DNL {results['dnl_lsb']:.4f} "
-                  f"LSB misses its limit; no carry sweep, so carry_gap has no figure here",
-                  flush=True)
-        if not setting.seed and not missed:
+        if args.carry:
             measured, sweep = carry.sweep(setting.netlist, setting.header, setting.out / "carry",
                                           setting.timeout, spice.spiceinit(spice.kit_root()))
             write_measured(setting.out / "carry.csv", measured)

@@ -186,47 +186,15 @@ def write_curve(path, levels):
         raise MeasureError(f"{path}: cannot write: {error.strerror or error}") from None
 
 
-def summary(paths, limit):
-    """Worst INL and DNL over mismatch samples, and how many hold the limit."""
-    rows = []
-    for path in paths:
-        result = figures(levels(*read_currents(path)))
-        rows.append((result["inl_lsb"], result["dnl_lsb"]))
-        print(f"linearity: {path}: INL {result['inl_lsb']:.4f} LSB at code {result['inl_code']}, "
-              f"DNL {result['dnl_lsb']:.4f} LSB at code {result['dnl_code']}", flush=True)
-    inl, dnl = np.array(rows).T
-    return {
-        "samples": len(rows),
-        "inl_worst_lsb": float(inl.max()),
-        "inl_mean_lsb": float(inl.mean()),
-        "dnl_worst_lsb": float(dnl.max()),
-        "dnl_mean_lsb": float(dnl.mean()),
-        "passing": int(np.sum((inl <= limit) & (dnl <= limit))),
-    }
-
-
 def main(argv=None):
     parser = ArgumentParser(prog="python3 -m rumgrid.measure.linearity")
-    parser.add_argument("currents", nargs="+",
-                        help="CSV of the cell and bit currents (name,amps); with more than one, "
-                             "each is a mismatch sample and a summary is printed")
+    parser.add_argument("currents", help="CSV of the cell and bit currents (name,amps)")
     parser.add_argument("--carry", help="CSV of the output current at the carry codes (code,amps)")
     parser.add_argument("--curve", help="CSV to write with the level, INL and DNL of every code")
-    parser.add_argument("--limit", type=float, default=0.5,
-                        help="INL and DNL limit in LSB that the summary counts samples against")
     try:
         args = parser.parse_args(argv)
-        if len(args.currents) > 1:
-            if args.carry or args.curve:
-                raise MeasureError("--carry and --curve take one currents file")
-            results = summary(args.currents, args.limit)
-            for name in ("inl_worst_lsb", "inl_mean_lsb", "dnl_worst_lsb", "dnl_mean_lsb"):
-                print(f"{name} = {results[name]:.6g}")
-            print(f"samples = {results['samples']}")
-            print(f"passing = {results['passing']}")
-            return 0
-        unary, bits = read_currents(args.currents[0])
-        print(f"linearity: {UNARY} unary and {BITS} bit currents from {args.currents[0]}",
+        unary, bits = read_currents(args.currents)
+        print(f"linearity: {UNARY} unary and {BITS} bit currents from {args.currents}",
               flush=True)
         output = levels(unary, bits)
         results = figures(output)

@@ -71,7 +71,9 @@ balanced algorithm, and needs NumPy only. *Switching sequences* under
 | `make signoff` | `signoff run signoff/dac10_msb.toml` |
 | `make scaling` | the time of one operating point and one full-scale transient of 8 to 64 extracted unary cells on the bias block, at tt and ss_hot (15 minutes on one core in `make scaling` of 2026-12-22; not in CI) |
 | `make linearity` | signoff's linearity bench at every corner outside signoff: each switch's current from the full-scale operating point of the rc-extracted block, the INL and DNL that they give in switching order, and the VB0 - AVSS spread (`-j2` runs two corners at once) |
-| `make linearity-mc` | the same at tt over mismatch samples 1 to `LINEARITY_SAMPLES` (40), with the worst and mean INL and DNL and how many samples hold 0.5 LSB (not in CI) |
+| `make mc SAMPLES=N` | the linearity bench at tt over N mismatch samples beyond CI's 40, in shards of `MC_SHARD` (50) samples that `make -j` runs side by side, each a `signoff sim` with its own draw; `build/mc/samples.csv`, the INL and DNL mean, sigma and worst, how many samples hold 0.5 LSB, and `build/mc/histogram.png` (not in CI) |
+| `make carry` | the linearity bench with the 63 major carries swept at transistor level at every corner, and the largest gap between the measured and the summed step (`build/carry/<corner>/`; about 5 to 15 minutes a corner, not in CI) |
+| `make carry-check` | the step at one major carry (`CARRY_PAIR`, 32) from two separate operating points at tt against the carry sweep's step there (needs `make carry-tt`; not in CI) |
 | `make strap-check` | the rise along each ground strap of the extracted block at tt against the hand calculation (not in CI) |
 | `make linearity-plot` | `build/plots/linearity.png`, INL and DNL against code at every corner that `make linearity` has run |
 | `make settle-study` | the array's full-scale settling at every corner and load with and without the decoupling, and the hand cross-check of the common-node dip and the VBCAS charge (not in CI) |
