@@ -113,8 +113,9 @@ stay on the pending list (``signoff/pending``).
      - Cell: row ``unary_sigma`` (two extracted cells on one replica, 40
        samples at each of the five corners). It showed that one npn13G2 a
        leg exceeds the budget at 125 C, so a leg now has three in parallel
-       over its resistor. Block: ``inl_mc``, ``dnl_mc`` and the rppd fault
-       are not built yet (pending).
+       over its resistor. Block: rows ``inl_mc`` and ``dnl_mc`` (40
+       samples at tt) and the fault ``rppd_long``, which ``spec:inl``
+       catches at every corner at 0.725 to 0.742 LSB (*Static linearity*).
    * - F9
      - A replica of one cell fed with 50 µA sets full scale to 3.2 mA.
      - medium
@@ -230,7 +231,9 @@ stay on the pending list (``signoff/pending``).
      - high
      - The faulted copy must be clean in DRC and LVS, and may raise its slot
        pitch.
-     - Not built yet: the rppd fault (pending).
+     - The faulted copy has a slot pitch of 60.88 um and is clean in
+       signoff's drc and lvs; ``spec:inl`` catches it at every corner
+       (*Static linearity*, section Planted fault).
    * - R3-4
      - With one AVSS exit the guard ring carries half of the 2 mA round the
        array, and the AVSS spread reaches 0.78 to 2.3 mV against 0.5 mV.

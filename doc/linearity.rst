@@ -73,10 +73,11 @@ printed values that these benches and the scaling and settling studies
 share.
 
 A mismatch sample (rows ``inl_mc`` and ``dnl_mc``, 40 fixed seeds at tt)
-runs the same deck on the kit's mismatch sections. It solves no ``op``
-but sweeps the temperature up from -40 C to the corner's in one step,
-because about one sample in twelve falls back to gmin stepping from a
-direct start at 27 C (*Over mismatch*). A sample has no carry sweep.
+runs the same deck on the kit's mismatch sections, first as an ``op`` with
+gmin and source stepping turned off. About one sample in twelve cannot be
+solved that way, and the bench then runs the deck again with the
+temperature swept up from -40 C in place of the ``op`` (*Over mismatch*).
+It prints the iterations and time of both runs.
 
 You can run the bench outside signoff on every corner with::
 
@@ -211,6 +212,71 @@ On the block as drawn the plain ``op`` took 477 iterations at ss_hot and
 929 at ff_hot, both with dynamic gmin stepping, in the bench run outside
 signoff on the extraction of 7969e53.
 
+Major carries
+-------------
+
+The summing loop takes every cell's current from the full-scale operating
+point. The ``carry_gap`` row checks it at the 63 major carries, codes 16u - 1
+and 16u for u = 1 to 63, where cell u turns on and the bank's 15 LSB turn
+off. ``python3 -m rumgrid.benches.linearity --carry`` (``make carry`` at
+every corner) adds one DC sweep of the extracted block to the bench. The
+sweep climbs through codes 15, 31 .. 1007 with the bank on, steps to 1008,
+and comes down through 992 .. 16 with the bank off, so each point switches
+one cell. Ideal comparators in the bench set every switch input from the
+sweep, through ``rdrive`` as in the full-scale deck, and each point starts
+from the solution of the last. ``carry_gap_lsb`` is the largest difference,
+in LSB of the loop, between the step that the sweep measures at a carry and
+the step that the loop predicts from the full-scale currents (cell u less
+the bank), and ``carry_gap_u`` names the carry.
+
+The comparators read ngspice's ``time``, which a DC sweep sets to the swept
+value after each point, so a point is solved with the code of the point
+before it. The sweep therefore has 127 points, the bench writes ``time``
+beside the current, and each row is given the code that its ``time``
+selects. The first two rows are both code 15 and must agree within 1e-5.
+Comparators on the swept node itself made the first point fall back to gmin
+stepping. The same code held by fixed sources converged in 22 iterations.
+
+Attempts at tt, each on one core while other runs shared the machine:
+
+====================================================  ==========  ========  ============
+Sweep                                                 Iterations  Stepping  Analysis (s)
+====================================================  ==========  ========  ============
+codes 15, 16, 31, 32 .. 1008 in order, comparators    2,345       gmin      605
+on the swept node (the bank switches at every point)
+one cell a point, comparators on the swept node       2,197       gmin      471
+the first point of that sweep alone                   445         gmin      169
+one cell a point, comparators on ``time``             1,652       none      262
+====================================================  ==========  ========  ============
+
+Holding each code for two points, so that ngspice's predictor starts every
+change from a settled solution, did not help: 13 points cost 102 iterations
+with the holds (six codes) and 168 without (twelve), 12 to 13 iterations a
+code either way. A switch pair that changes sides needs about ten Newton
+iterations whatever the start, because the junction limiting lets the
+turning-on base rise only a little at each step.
+
+Only tt is affordable. In ``signoff sim`` of 840766d, which ran the sweep
+inside the bench (2026-12-22, three corners at a time on a shared machine), tt
+took 1,652 iterations and 262 s and gave a gap of 7.3e-6 LSB at carry 3,
+while ss_hot, ss_cold and ff_cold had not finished after signoff's 30
+minutes. At ff_hot, run alone with ``make carry-ff_hot``, the point after
+the first failed its direct solve, fell back to a fresh start at 125 C,
+and every stepping ngspice has failed after 4,221 iterations and 1,214 s.
+A higher limit on a sweep point's iterations (``itl2=400``) did not rescue
+the cold and hot corners either: 13 points at ss_cold and 7 at ff_hot had
+not finished after 20 minutes. The plan's *Time budget* gives the
+five sweeps 12 core-minutes, so the sweep stays out of the signoff bench
+and ``carry_gap`` stays on the pending list. ``make carry`` runs it, and
+``make carry-check`` compares one carry with two separate operating
+points.
+
+The check at carry 32 (codes 511 and 512, at tt on the extraction of
+7969e53): the sweep's step is 1.014224 LSB and the two operating points'
+1.014191 LSB, 3.3e-5 LSB apart, with the operating points' currents
+printed to seven digits. A factor of two or a step taken the wrong way
+round would show as about 1 LSB.
+
 Checks of the figures
 ---------------------
 
@@ -271,11 +337,76 @@ one row pitch only.
 Over mismatch
 -------------
 
-Ten mismatch samples at tt (seeds 1 to 10, ``make linearity-mc
-LINEARITY_SAMPLES=10``, four at a time) were run on the block of 7969e53
-to measure their cost. Nine converged directly in 22 iterations (7.0 to
-12.3 s of analysis). Seed 8 fell back to dynamic gmin stepping, 341
-iterations and 137 s. The worst INL of the ten is 0.233 LSB (seed 3) and
-the worst DNL 0.114 LSB (seed 3). The 40 samples of the ``inl_mc`` and
-``dnl_mc`` rows remain for the next issue, with a start from the nominal
-solution.
+From a direct start at 27 C about one mismatch sample in twelve falls back
+to gmin stepping (seed 8 of the first ten), and a start from the nominal
+solution through node sets costs more than it saves, because ngspice
+clears every node-set row by scanning every node at each iteration until
+the node sets are released. A sweep of the temperature from -40 C, where
+the start is harmless, solved every sample directly, but it costs about
+four times a direct ``op``, as every device's temperature terms are
+evaluated again at each point. The bench therefore tries an ``op`` without
+stepping first and sweeps only where that fails. Without stepping, ngspice
+still tries its transient operating point over 1 ns before it gives up.
+Attempts on seed 8 at tt,
+on the extraction of 7969e53, one core each while other runs shared the
+machine:
+
+=====================================================  ==========  ========  ============
+Start                                                  Iterations  Stepping  Analysis (s)
+=====================================================  ==========  ========  ============
+``op`` with the bench's 139 node sets                  341         gmin      225
+node sets from the nominal tt solution at the 696      194         gmin      356
+non-AVSS terminals of every npn13G2 and sg13_lv_nmos
+node sets from the nominal solution at 1,840 named     stopped after 9.5 min
+nodes
+``dc temp -40 27 67``                                  32          none      55
+``op`` without gmin or source stepping                 446         none,     fails
+                                                                   fails     after 70 s
+=====================================================  ==========  ========  ============
+
+SAMPLES_CI
+
+MAKE_MC
+
+Planted fault
+-------------
+
+The fault ``rppd_long`` (``tests/faults/rppd_long.patch``) draws the cell
+with sequence number 1 with every rppd segment of its six legs 30.715 um
+long in place of 29.25 um, 5.01 % longer (exactly 5 % would leave the PCell
+off the 5 nm grid). It does not fit the slot, so the faulted copy is drawn
+with a slot pitch of 60.88 um in place of 59.41 um, its AVSS bands and the
+decoupling's ground tap move with it, and its schematics name the new cells
+``unary_cell_long`` and ``current_cell_long``. The copy is clean in
+signoff's drc (but for the ``npn13G2.bR`` tool row, as on the design) and
+lvs (``dac10_msb``: 6,021 devices and 139 ports match), both from
+``signoff run --only drc,lvs`` on the copy of b0f80c1 (94dec81 changed only
+the patch's first lines).
+
+By hand, a leg of ten segments goes from 151.70 to 159.22 kOhm (+4.96 %, the
+segments' heads do not grow), and with 0.791 V across it and VBE's
+logarithmic give the cell's current falls 4.58 %, 0.733 LSB of its 16. The
+endpoint INL is then 0.733 (1 - 16/1023) = 0.722 LSB. The plan's 0.76 LSB
+is the linear estimate for exactly 5 % of the leg's resistance. signoff's
+faults check (``signoff run --only faults`` of b0f80c1) caught it on
+``spec:inl`` at every corner:
+
+==========  =========  =========
+Corner      INL (LSB)  DNL (LSB)
+==========  =========  =========
+tt          0.727      0.717
+ss_hot      0.735      0.700
+ss_cold     0.729      0.742
+ff_cold     0.725      0.729
+ff_hot      0.742      0.679
+==========  =========  =========
+
+At tt the faulted cell carries 29.786 uA against a mean of 31.215 uA for
+the other 62, 4.58 % low, as by hand. The fault's own run, an extraction
+and five operating points, took 654 s of one core.
+
+In the faulted copy the placer's label and order checks and
+``test_schematic_from_committed_placement`` also fail, because they take
+only a cell named ``unary_cell`` as a unary slot, and the dummy-row check
+fails on the bands around the taller slot. The fault is listed for
+``spec:inl`` alone.

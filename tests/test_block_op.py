@@ -69,6 +69,67 @@ def test_hot_corner_sweeps_up_to_its_temperature():
     assert "let ioutp_a = i(vsp)[last]" in deck and "print v(xblock.vb0)[last]" in deck
 
 
+SAMPLE = ".lib /kit/cornerHBT.lib hbt_typ_mismatch\n.option seed=8\n.temp 27\n"
+
+
+def test_sample_deck_without_stepping():
+    deck = write_deck(SAMPLE, "/tmp/none.spice", switch_devices(netlist()), stepping=False)
+    assert block_op.is_sample(SAMPLE) and not block_op.is_sample("* tt\n.temp 27\n")
+    assert ".options gminsteps=0 srcsteps=0\n" in deck
+    assert "\noptran 1 0 0 1n 1n 0\nop\n" in deck
+
+
+def test_sample_sweep_deck_starts_cold():
+    deck = write_deck(SAMPLE, "/tmp/none.spice", switch_devices(netlist()), sweep=True)
+    assert "\ndc temp -40 27 67\n" in deck and "gminsteps" not in deck
+
+
+def fake_netlist(tmp_path):
+    text = netlist().replace("X1 a b AVSS rppd", "\n".join(
+        f"Xleg{k} xarray_x{k}_tail vb0 e{k} AVSS npn13g2 nx=1\nXr{k} e{k} AVSS rppd l=29.25u w=0.5u"
+        for k in range(1, CELLS + 1)) + "\nX1 a b AVSS rppd")
+    path = tmp_path / "block.spice"
+    path.write_text(text)
+    return path
+
+
+def printed_run(folder, deck, iterations):
+    """A run that prints every value that the deck asks for: 1 uA a switch, 1.46 V a node."""
+    names = [line.split()[1] for line in deck.splitlines() if line.startswith("print ")
+             and len(line.split()) == 2]
+    text = "".join(f"{name} = {1.46 if name.startswith('v(') else 1e-6}\n" for name in names)
+    text += f"ioutp_a = {(CELLS + BITS) * 1e-6}\nioutn_a = 1e-10\n"
+    text += f"Total iterations = {iterations}\nTotal analysis time (seconds) = 9.0\n"
+    return block_op.spice.Run(folder, text, 20.0)
+
+
+def test_failed_sample_falls_back_to_the_sweep(tmp_path, monkeypatch, capsys):
+    decks = []
+
+    def run(folder, deck, timeout, init=None):
+        decks.append(deck)
+        if len(decks) == 1:
+            (tmp_path / "op").mkdir()
+            (tmp_path / "op" / "ngspice.log").write_text("Total iterations = 446\n")
+            raise block_op.spice.SpiceError(f"{folder}: ngspice exited 1")
+        return printed_run(folder, deck, 32)
+
+    monkeypatch.setattr(block_op.spice, "run", run)
+    solution = block_op.solve(fake_netlist(tmp_path), SAMPLE, tmp_path / "op", 60)
+    assert "optran" in decks[0] and "dc temp -40 27 67" in decks[1]
+    assert solution.iterations == 446 + 32
+    assert "dc temp -40 27 67 in its place" in capsys.readouterr().out
+
+
+def test_failed_corner_is_not_retried(tmp_path, monkeypatch):
+    def run(folder, deck, timeout, init=None):
+        raise block_op.spice.SpiceError(f"{folder}: ngspice exited 1")
+
+    monkeypatch.setattr(block_op.spice, "run", run)
+    with pytest.raises(block_op.spice.SpiceError):
+        block_op.solve(fake_netlist(tmp_path), "* tt\n.temp 27\n", tmp_path / "op", 60)
+
+
 @pytest.mark.parametrize("header, message", [("* none\n", "0 .temp lines"),
                                              (".temp 27\n.temp 125\n", "2 .temp lines"),
                                              (".temp hot\n", "not a number")])

@@ -87,18 +87,14 @@ def drop_point(text):
     return "\n".join(lines) + "\n"
 
 
-def garble(text):
-    lines = text.splitlines()
-    fields = lines[7].split()
-    lines[7] = f" {fields[0]} 1.2.3e-4 {fields[2]}"
-    return "\n".join(lines) + "\n"
-
-
-def off_grid(text):
-    lines = text.splitlines()
-    fields = lines[3].split()
-    lines[3] = f" {fields[0]} {fields[1]} 2.5"
-    return "\n".join(lines) + "\n"
+def set_field(row, column, value):
+    def damage(text):
+        lines = text.splitlines()
+        fields = lines[row].split()
+        fields[column] = value
+        lines[row] = " " + "  ".join(fields)
+        return "\n".join(lines) + "\n"
+    return damage
 
 
 def short_row(text):
@@ -107,20 +103,13 @@ def short_row(text):
     return "\n".join(lines) + "\n"
 
 
-def not_finite(text):
-    lines = text.splitlines()
-    fields = lines[5].split()
-    lines[5] = f" {fields[0]} nan {fields[2]}"
-    return "\n".join(lines) + "\n"
-
-
 @pytest.mark.parametrize("damage, message", [
     (damage_header, "first line"),
     (drop_point, "missing"),
-    (garble, "not three numbers"),
-    (off_grid, "not a point"),
+    (set_field(7, 1, "1.2.3e-4"), "not three numbers"),
+    (set_field(3, 2, "2.5"), "not a point"),
     (short_row, "2 fields"),
-    (not_finite, "not finite"),
+    (set_field(5, 1, "nan"), "not finite"),
     (lambda text: "", "first line"),
 ])
 def test_bad_sweep_file_fails(tmp_path, damage, message):

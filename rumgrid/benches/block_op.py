@@ -2,6 +2,7 @@
 
 import fcntl
 import math
+import time
 import hashlib
 import json
 import re
@@ -26,8 +27,10 @@ MISMATCH_LINE = re.compile(r"^\.lib\s+\S+\s+\S+_mismatch\s*$", re.MULTILINE | re
 # the first step throws the self-heating far out, so a direct operating point
 # falls back to gmin stepping. Above this temperature the bench sweeps the
 # temperature up from the coldest corner instead, each point starting from the
-# last solution. A mismatch sample does the same at any temperature, because
-# about one in twelve falls back to gmin stepping from a direct start at 27 C.
+# last solution. About one mismatch sample in twelve fails a direct start at
+# 27 C too, so a sample tries op without stepping and sweeps only if it fails:
+# the sweep costs about four times a direct op, as every device's temperature
+# terms are evaluated again at each point.
 DIRECT_UP_TO = 27.0
 SWEEP_FROM = -40.0
 SWEEP_STEP = 67.0
@@ -54,14 +57,16 @@ def switch_devices(text, subckt=SUBCKT):
     found = {}
     for line in body[0].splitlines():
         words = line.split()
-        if len(words) < 6 or not words[0].upper().startswith("X") or "npn13g2" not in map(str.lower, words):
+        device = words[0].upper().startswith("X") and "npn13g2" in map(str.lower, words)
+        if len(words) < 6 or not device:
             continue
         collector, base = words[1], words[2]
         if base.upper() not in wanted:
             continue
         name = wanted[base.upper()]
         if collector.upper() != "IOUTP":
-            raise BenchError(f"switch {words[0]} on {base} has its collector on {collector}, not IOUTP")
+            raise BenchError(f"switch {words[0]} on {base} has its collector on {collector}, "
+                             f"not IOUTP")
         if name in found:
             raise BenchError(f"two switches on {base}: {found[name]} and {words[0]}")
         found[name] = words[0]
@@ -190,9 +195,9 @@ def is_sample(header):
     return bool(MISMATCH_LINE.search(header))
 
 
-def analysis(temp, sample=False):
+def analysis(temp, sweep=False):
     """The analysis line, and the index suffix that reads its last point."""
-    if temp <= DIRECT_UP_TO and not sample:
+    if temp <= DIRECT_UP_TO and not sweep:
         return "op", ""
     if temp <= SWEEP_FROM:
         raise BenchError(f"{temp:g} C is not above the sweep's start, {SWEEP_FROM:g} C")
@@ -238,12 +243,21 @@ def full_scale_drive():
     return lines
 
 
-def write_deck(header, netlist, probes, voltages=(), save=False):
-    """Full scale, both outputs to AVDD through rload and a sense source."""
+def write_deck(header, netlist, probes, voltages=(), save=False, sweep=False, stepping=True):
+    """Full scale, both outputs to AVDD through rload and a sense source.
+
+    Without stepping, an operating point that the direct Newton iteration
+    cannot find fails at once instead of stepping gmin or the sources.
+    """
     lines = bench_lines("* dac10_msb at full scale, extracted", header, netlist,
                         full_scale_drive())
-    line, last = analysis(temperature(header), is_sample(header))
-    lines += [".control", "set num_threads=1", line]
+    if not stepping:
+        lines.append(".options gminsteps=0 srcsteps=0")
+    line, last = analysis(temperature(header), sweep)
+    lines += [".control", "set num_threads=1"]
+    if not stepping:
+        lines.append("optran 1 0 0 1n 1n 0")
+    lines.append(line)
     if last:
         lines.append("let last = length(i(vsp)) - 1")
     lines += [f"let ioutp_a = i(vsp){last}", f"let ioutn_a = i(vsn){last}",
@@ -258,9 +272,9 @@ def write_deck(header, netlist, probes, voltages=(), save=False):
 
 AIDS = ("KLU, reltol 1e-5, one thread; node sets on VB0, VBCAS, IREF, two bias nodes and the "
         f"tail and common node of every cell and bit ({5 + 2 * (CELLS + BITS)} nodes); "
-        f"above {DIRECT_UP_TO:g} C, and for every mismatch sample, a temperature sweep up from "
-        f"{SWEEP_FROM:g} C in steps of at most {SWEEP_STEP:g} K in place of op; "
-        "no stepping asked for")
+        f"above {DIRECT_UP_TO:g} C, and for a mismatch sample whose op fails without stepping, "
+        f"a temperature sweep up from {SWEEP_FROM:g} C in steps of at most {SWEEP_STEP:g} K "
+        "in place of op; no stepping asked for")
 
 
 # Solve
@@ -293,20 +307,39 @@ def solve(netlist, header, folder, timeout, init=None, save=False):
     probes = switch_devices(text)
     cells = leg_nodes(text, str(netlist))
     voltages = spread_names(cells)
-    deck = write_deck(header, Path(netlist).resolve(), probes, voltages, save)
-    line, last = analysis(temperature(header), is_sample(header))
-    print(f"block_op: {len(probes)} switch probes, {len(voltages)} bias nodes, {line}, solving in "
-          f"{folder}", flush=True)
-    result = spice.run(folder, deck, timeout, init)
+    netlist = Path(netlist).resolve()
+    sample = is_sample(header) and temperature(header) <= DIRECT_UP_TO
+    line, last = analysis(temperature(header))
+    print(f"block_op: {len(probes)} switch probes, {len(voltages)} bias nodes, {line}"
+          f"{' without stepping' if sample else ''}, solving in {folder}", flush=True)
+    failed_iterations, failed_s = 0, 0.0
+    started = time.monotonic()
+    try:
+        result = spice.run(folder, write_deck(header, netlist, probes, voltages, save,
+                                              stepping=not sample), timeout, init)
+    except spice.SpiceError as error:
+        if not sample:
+            raise
+
+        # Keep the failed attempt's cost in the figures
+        log = Path(folder) / "ngspice.log"
+        counts = spice.ITERATIONS_LINE.findall(log.read_text()) if log.is_file() else []
+        failed_iterations = int(counts[-1]) if counts else 0
+        failed_s = time.monotonic() - started
+        line, last = analysis(temperature(header), sweep=True)
+        print(f"block_op: {error} after {failed_iterations} iterations and {failed_s:.0f} s; "
+              f"{line} in its place", flush=True)
+        result = spice.run(Path(folder) / "sweep", write_deck(header, netlist, probes, voltages,
+                                                               save, sweep=True), timeout, init)
     values = spice.printed(result.text, ["ioutp_a", "ioutn_a"] + list(probes.values())
-                           + [name + last for name in voltages], f"{folder}/ngspice.log")
+                           + [name + last for name in voltages], f"{result.folder}/ngspice.log")
     values |= {name: values[name + last] for name in voltages}
     currents = {name: values[probe] for name, probe in probes.items()}
     check_sum(currents, values["ioutp_a"])
     return Solution(currents=currents, ioutp_a=values["ioutp_a"], ioutn_a=values["ioutn_a"],
-                    offsets=bias_spread(cells, values), iterations=result.iterations,
-                    stepping=result.stepping, analysis_s=result.analysis_s, wall_s=result.wall_s,
-                    folder=str(folder))
+                    offsets=bias_spread(cells, values), iterations=result.iterations + failed_iterations,
+                    stepping=result.stepping, analysis_s=result.analysis_s,
+                    wall_s=result.wall_s + failed_s, folder=str(folder))
 
 
 def shared_solve(netlist, header, share, tag, timeout, init=None):

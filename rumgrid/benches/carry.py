@@ -22,6 +22,7 @@ HEADER = re.compile(r"^\s*v-sweep\s+i\(vsp\)\s+v\(tnow\)\s*$", re.IGNORECASE)
 # Two solutions of one code from different starts agree within Newton's tolerance
 SAME_CODE_RTOL = 1e-5
 
+
 def point_code(point):
     """The code that sweep point 0 .. 125 applies."""
     if not 0 <= point < POINTS:
@@ -36,9 +37,10 @@ def drive():
 
     The comparators read ngspice's time, which a DC sweep sets to the sweep
     value after each point, so a point is solved with the code of the point
-    before it. A comparator on the swept node itself makes the first point
-    fall back to gmin stepping (344 iterations against 22 at tt). TNOW
-    records the value that each point was solved with.
+    before it. With comparators on the swept node itself, one code at tt
+    took 344 iterations and gmin stepping, against 22 with the same code
+    held by fixed sources. TNOW records the value that each point was
+    solved with.
     """
     lines = ["VIDX IDX 0 0", "BTNOW TNOW 0 V = time"]
     for k in range(1, CELLS + 1):
