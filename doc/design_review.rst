@@ -309,7 +309,12 @@ stay on the pending list (``signoff/pending``).
        a row enters signoff with it.
      - CI prints the time of each step and signoff check. The five
        full-scale operating points take 2.9 core-minutes of analysis. The
-       settle and stress rows are not built yet (the settling issue).
+       40 mismatch samples took 53 core-minutes in the CI run of cf84edd,
+       against 20 in the budget, before the bench tried a direct ``op``
+       first. The carry sweep takes 262 s at tt and did not finish in 30
+       minutes at three other corners, so it runs outside CI and
+       ``carry_gap`` is pending (*Static linearity*). The settle and stress
+       rows are not built yet (the settling issue).
    * - R4-6
      - The costs were measured without the dummies, and the new tie had
        never been simulated.
@@ -317,10 +322,13 @@ stay on the pending list (``signoff/pending``).
      - A one-device deck of each tie runs in the tests; the block's costs
        are measured again as drawn.
      - ``tests/test_dummy_tie.py`` (8 and 12 iterations at 27 C, 5 at
-       -40 C). On the block as drawn: 22 iterations at tt, ten mismatch
-       samples at tt of which nine converged in 22 iterations and one
-       fell back to gmin stepping (341), and one full-scale transient at
-       tt in 1,048 iterations (*Static linearity*).
+       -40 C). On the block as drawn: 22 iterations at tt, and one
+       full-scale transient at tt in 1,048 iterations. Of ten mismatch
+       samples at tt nine converged in 22 iterations and one fell back to
+       gmin stepping (341). Swept up in temperature from -40 C, all 240
+       samples of the CI run of cf84edd and of ``make mc`` converged
+       without stepping; a sample now tries ``op`` without stepping first
+       and sweeps only where that fails (*Static linearity*).
    * - R4-7
      - signoff's extraction gives VBCAS and the switch lines no
        resistance, so its settle bench would see every cascode base on one

@@ -242,8 +242,9 @@ Attempts at tt, each on one core while other runs shared the machine:
 ====================================================  ==========  ========  ============
 Sweep                                                 Iterations  Stepping  Analysis (s)
 ====================================================  ==========  ========  ============
-codes 15, 16, 31, 32 .. 1008 in order, comparators    2,345       gmin      605
-on the swept node (the bank switches at every point)
+codes 1008, 1007, 992, 991 .. 15 in turn,             2,345       gmin      605
+comparators on the swept node (the bank switches at
+every point)
 one cell a point, comparators on the swept node       2,197       gmin      471
 the first point of that sweep alone                   445         gmin      169
 one cell a point, comparators on ``time``             1,652       none      262
@@ -257,8 +258,9 @@ iterations whatever the start, because the junction limiting lets the
 turning-on base rise only a little at each step.
 
 Only tt is affordable. In ``signoff sim`` of 840766d, which ran the sweep
-inside the bench (2026-12-22, three corners at a time on a shared machine), tt
-took 1,652 iterations and 262 s and gave a gap of 7.3e-6 LSB at carry 3,
+inside the bench (2026-12-22, three corners at a time on a shared
+machine), tt took 1,652 iterations and 262 s and gave a gap of 7.3e-6 LSB
+at carry 3,
 while ss_hot, ss_cold and ff_cold had not finished after signoff's 30
 minutes. At ff_hot, run alone with ``make carry-ff_hot``, the point after
 the first failed its direct solve, fell back to a fresh start at 125 C,
@@ -364,9 +366,53 @@ nodes
                                                                    fails     after 70 s
 =====================================================  ==========  ========  ============
 
-SAMPLES_CI
+The rows ``inl_mc`` and ``dnl_mc`` take signoff's 40 fixed seeds at tt. In
+the clean-clone CI run of cf84edd on 2026-12-22, whose samples all swept
+the temperature, every sample converged without stepping in 27 to 32
+iterations, and every one held both rows:
 
-MAKE_MC
+=====  ==========  ===========  ================
+Row    Mean (LSB)  Sigma (LSB)  Worst (LSB)
+=====  ==========  ===========  ================
+INL    0.135       0.030        0.233 (sample 3)
+DNL    0.087       0.033        0.183 (sample 12)
+=====  ==========  ===========  ================
+
+In that run a sample took 56 to 106 s of one of CI's two cores, 33 to 63 s
+of it in the analysis and the rest in reading the netlist, and the 40 took
+53 core-minutes against 20 in the plan's *Time budget*. A direct ``op`` of
+a sample takes about 13 s of analysis, which is why the bench now tries it
+first. Seed 1 gives the same INL both ways to five digits,
+and seed 8, which needs the sweep, costs 153 s in all.
+
+``make mc SAMPLES=200`` ran 200 further samples (seeds 10001 to 10050,
+20001 to 20050, 30001 to 30050 and 40001 to 40050) in four shards of 50 on
+840766d, all sweeping the temperature, on 2026-12-22. It took 75 minutes
+with the four shards side by side while other runs shared the machine, 285
+core-minutes in all, four of them in each shard's extraction and nominal
+run. Every sample converged without stepping (27 to 35 iterations), and all
+200 held 0.5 LSB in both rows:
+
+=====  ==========  ===========  ===========================  ==============
+Row    Mean (LSB)  Sigma (LSB)  Worst (LSB)                  Mean + 3 sigma
+=====  ==========  ===========  ===========================  ==============
+INL    0.144       0.042        0.279 (seed 30042)           0.270
+DNL    0.084       0.032        0.190 (seed 30042)           0.180
+=====  ==========  ===========  ===========================  ==============
+
+The samples by their largest INL and DNL (``build/mc/histogram.png`` draws
+the same):
+
+============  ====  ====
+Bin (LSB)     INL   DNL
+============  ====  ====
+0 to 0.05     0     25
+0.05 to 0.10  26    127
+0.10 to 0.15  92    40
+0.15 to 0.20  62    8
+0.20 to 0.25  17    0
+0.25 to 0.30  3     0
+============  ====  ====
 
 Planted fault
 -------------
