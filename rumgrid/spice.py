@@ -18,6 +18,8 @@ PRINTED = re.compile(r"^(\S+) = (\S+)\s*$", re.MULTILINE)
 ANALYSIS_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 ITERATIONS_LINE = re.compile(r"^Total iterations = (\d+)\s*$", re.MULTILINE)
 STEPPING_LINE = re.compile(r"(dynamic gmin|true gmin|gmin|source) stepping", re.IGNORECASE)
+# ngspice's last resort after the steppings, an operating point from a short transient
+TRANSIENT_OP_LINE = re.compile(r"transient op started", re.IGNORECASE)
 
 
 class SpiceError(MeasureError):
@@ -101,11 +103,12 @@ class Run:
         """The kinds of stepping that ngspice started, in order, without repeats."""
         kinds = []
         for line in self.text.splitlines():
-            if "starting" not in line.lower():
-                continue
-            match = STEPPING_LINE.search(line)
-            if match and match.group(1).lower() not in kinds:
-                kinds.append(match.group(1).lower())
+            match = STEPPING_LINE.search(line) if "starting" in line.lower() else None
+            kind = match.group(1).lower() if match else None
+            if TRANSIENT_OP_LINE.search(line):
+                kind = "transient op"
+            if kind and kind not in kinds:
+                kinds.append(kind)
         return kinds
 
     @property

@@ -121,6 +121,22 @@ def test_failed_sample_falls_back_to_the_sweep(tmp_path, monkeypatch, capsys):
     assert "dc temp -40 27 67 in its place" in capsys.readouterr().out
 
 
+def test_sample_solved_by_the_transient_op_is_swept_again(tmp_path, monkeypatch):
+    decks = []
+
+    def run(folder, deck, timeout, init=None):
+        decks.append(deck)
+        result = printed_run(folder, deck, 446 if len(decks) == 1 else 32)
+        if len(decks) == 1:
+            result.text = "Note: Transient op started\n" + result.text
+        return result
+
+    monkeypatch.setattr(block_op.spice, "run", run)
+    solution = block_op.solve(fake_netlist(tmp_path), SAMPLE, tmp_path / "op", 60)
+    assert len(decks) == 2 and "dc temp -40 27 67" in decks[1]
+    assert solution.stepping == []
+
+
 def test_failed_corner_is_not_retried(tmp_path, monkeypatch):
     def run(folder, deck, timeout, init=None):
         raise block_op.spice.SpiceError(f"{folder}: ngspice exited 1")

@@ -103,6 +103,11 @@ def test_stepped_run_names_its_stepping_once_each():
     assert run.iterations == 328
 
 
+def test_transient_operating_point_counts_as_stepping():
+    text = "Note: Transient op started\nTotal iterations = 446\n"
+    assert Run(Path("x"), text, 1.0).stepping == ["transient op"]
+
+
 @pytest.mark.parametrize("text", ["", "Total iterations = 5\nTotal iterations = 6\n",
                                   "Total iterations = many\n"])
 def test_iterations_missing_or_repeated_fail(text):

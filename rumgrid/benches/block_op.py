@@ -1,11 +1,11 @@
 """Full-scale operating point of the extracted dac10_msb"""
 
 import fcntl
-import math
-import time
 import hashlib
 import json
+import math
 import re
+import time
 from collections import defaultdict
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -317,6 +317,8 @@ def solve(netlist, header, folder, timeout, init=None, save=False):
     try:
         result = spice.run(folder, write_deck(header, netlist, probes, voltages, save,
                                               stepping=not sample), timeout, init)
+        if sample and result.stepping:
+            raise spice.SpiceError(f"{folder}: {', '.join(result.stepping)} ran")
     except spice.SpiceError as error:
         if not sample:
             raise
@@ -337,7 +339,8 @@ def solve(netlist, header, folder, timeout, init=None, save=False):
     currents = {name: values[probe] for name, probe in probes.items()}
     check_sum(currents, values["ioutp_a"])
     return Solution(currents=currents, ioutp_a=values["ioutp_a"], ioutn_a=values["ioutn_a"],
-                    offsets=bias_spread(cells, values), iterations=result.iterations + failed_iterations,
+                    offsets=bias_spread(cells, values),
+                    iterations=result.iterations + failed_iterations,
                     stepping=result.stepping, analysis_s=result.analysis_s,
                     wall_s=result.wall_s + failed_s, folder=str(folder))
 
