@@ -348,10 +348,10 @@ the start is harmless, solved every sample directly, but it costs about
 four times a direct ``op``, as every device's temperature terms are
 evaluated again at each point. The bench therefore tries an ``op`` without
 stepping first and sweeps only where that fails. Without stepping, ngspice
-still tries its transient operating point over 1 ns before it gives up.
-Attempts on seed 8 at tt,
-on the extraction of 7969e53, one core each while other runs shared the
-machine:
+still tries its transient operating point over 1 ns before it gives up,
+and a sample that only that transient solves is swept too. Attempts on
+seed 8 at tt, on the extraction of 7969e53, one core each while other runs
+shared the machine:
 
 =====================================================  ==========  ========  ============
 Start                                                  Iterations  Stepping  Analysis (s)
@@ -362,8 +362,8 @@ non-AVSS terminals of every npn13G2 and sg13_lv_nmos
 node sets from the nominal solution at 1,840 named     stopped after 9.5 min
 nodes
 ``dc temp -40 27 67``                                  32          none      55
-``op`` without gmin or source stepping                 446         none,     fails
-                                                                   fails     after 70 s
+``op`` without gmin or source stepping                 446         transient fails after
+                                                                   op, fails 95 s of run
 =====================================================  ==========  ========  ============
 
 The rows ``inl_mc`` and ``dnl_mc`` take signoff's 40 fixed seeds at tt. In
@@ -382,15 +382,16 @@ In that run a sample took 56 to 106 s of one of CI's two cores, 33 to 63 s
 of it in the analysis and the rest in reading the netlist, and the 40 took
 53 core-minutes against 20 in the plan's *Time budget*. A direct ``op`` of
 a sample takes about 13 s of analysis, which is why the bench now tries it
-first. Seed 1 gives the same INL both ways to five digits,
-and seed 8, which needs the sweep, costs 153 s in all.
+first. Seed 1 gives the same INL both ways to five digits, and seed 8,
+which needs the sweep, costs 153 s in all (``python3 -m
+rumgrid.benches.linearity --seed``, 2026-12-22).
 
 ``make mc SAMPLES=200`` ran 200 further samples (seeds 10001 to 10050,
 20001 to 20050, 30001 to 30050 and 40001 to 40050) in four shards of 50 on
 840766d, all sweeping the temperature, on 2026-12-22. It took 75 minutes
 with the four shards side by side while other runs shared the machine, 285
-core-minutes in all, four of them in each shard's extraction and nominal
-run. Every sample converged without stepping (27 to 35 iterations), and all
+core-minutes in all, about ten of them in each shard's extraction and
+nominal run, which on 840766d still swept the carries. Every sample converged without stepping (27 to 35 iterations), and all
 200 held 0.5 LSB in both rows:
 
 =====  ==========  ===========  ===========================  ==============
@@ -449,7 +450,10 @@ ff_hot      0.742      0.679
 
 At tt the faulted cell carries 29.786 uA against a mean of 31.215 uA for
 the other 62, 4.58 % low, as by hand. The fault's own run, an extraction
-and five operating points, took 654 s of one core.
+and five operating points, took 654 s of one core. In the clean-clone CI
+run of cf84edd the faults check caught it again at the same five values
+(0.72468 to 0.74174 LSB); the fault's run took 683 s and the whole faults
+check 873 s.
 
 In the faulted copy the placer's label and order checks and
 ``test_schematic_from_committed_placement`` also fail, because they take
