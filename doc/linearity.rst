@@ -384,7 +384,10 @@ of it in the analysis and the rest in reading the netlist, and the 40 took
 a sample takes about 13 s of analysis, which is why the bench now tries it
 first. Seed 1 gives the same INL both ways to five digits, and seed 8,
 which needs the sweep, costs 153 s in all (``python3 -m
-rumgrid.benches.linearity --seed``, 2026-12-22).
+rumgrid.benches.linearity --seed``, 2026-12-22). In the clean-clone CI
+run of dee2e82, 38 samples converged directly in 22 iterations, seeds 8
+and 34 needed the sweep (478 and 476 iterations with the failed attempt),
+the figures were the same as above, and the 40 took 26 core-minutes.
 
 ``make mc SAMPLES=200`` ran 200 further samples (seeds 10001 to 10050,
 20001 to 20050, 30001 to 30050 and 40001 to 40050) in four shards of 50 on
