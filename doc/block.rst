@@ -126,9 +126,10 @@ capacitors in the CI run of d393c27) and matches on the kit's KLayout LVS deck
 (``make lvs-klayout``), and its ``area`` row is measured. The order check
 of *Routing* traces its switch lines in the routed array. The
 ``linearity`` and ``fullscale`` benches hold its ``inl``, ``dnl``, ``ifs``
-and ``bias_spread`` rows at five corners (*Static linearity*). The
-mismatch, carry, settling and stress rows wait for their benches and stay
-on the pending list.
+and ``bias_spread`` rows at five corners, and ``inl_mc`` and ``dnl_mc`` over
+signoff's 40 mismatch samples at tt (*Static linearity*). The major carries
+are measured outside CI, so ``carry_gap`` stays on the pending list, as do
+the settling and stress rows, whose benches are not built yet.
 
 Extraction and first operating point
 ------------------------------------
