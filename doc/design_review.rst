@@ -311,8 +311,9 @@ stay on the pending list (``signoff/pending``).
        full-scale operating points take 2.9 core-minutes of analysis. The
        40 mismatch samples took 53 core-minutes in the CI run of cf84edd,
        against 20 in the budget, and 26 in the run of dee2e82, where the
-       bench tries a direct ``op`` first. The carry sweep takes 262 s at tt and did not finish in 86
-       minutes at three other corners, so it runs outside CI and
+       bench tries a direct ``op`` first. The carry sweep takes 262 s at
+       tt and did not finish in 86 minutes at three other corners, so it
+       runs outside CI and
        ``carry_gap`` is pending (*Static linearity*). The settle and stress
        rows are not built yet (the settling issue).
    * - R4-6

@@ -272,19 +272,20 @@ not finished after 20 minutes. Run again on the extraction of c049f27
 each while other runs shared the machine), the sweeps at ss_hot, ss_cold
 and ff_cold had still not finished after 86 minutes and were stopped.
 
-At the cold corners separate operating points converge where the sweep
-does not, but they cost more. There each of the codes 15, 16, 511, 512, 1007
-and 1008 converged directly in 21 or 22 iterations and 7 to 16 s of
-analysis (``rumgrid.benches.carry.code_current`` in one-off runs on the
-extraction of c049f27, 2026-12-23), and the steps at carries 1, 32 and 63
-differ from the loop's prediction by at most 6.7e-6 LSB (ss_cold) and 4.6e-6 LSB
-(ff_cold). At ss_hot code 15 took 477 iterations and dynamic gmin
-stepping (175 s). With the netlist read each time, a code costs about 25 s
-at the cold corners, so the 126 codes would take about an hour of one core
-a corner. The same codes in one run, each switch input on a voltage-controlled
-source whose gain was altered between operating points, kept 21 iterations
-a code, but four codes at ss_cold took 624 s of analysis on a core shared
-with one other run, so that form was dropped.
+At the cold corners separate operating points solve directly where the
+sweep does not finish. There each of the codes 15, 16, 511, 512, 1007 and 1008 converged directly in 21
+or 22 iterations and 7 to 16 s of analysis
+(``rumgrid.benches.carry.code_current`` in one-off runs on the extraction
+of c049f27, 2026-12-23), and the steps at carries 1, 32 and 63 differ from
+the loop's prediction by at most 6.7e-6 LSB (ss_cold) and 4.6e-6 LSB
+(ff_cold). At ss_hot code 15 took 477 iterations and dynamic gmin stepping
+(175 s). With the netlist read each time, a code costs about 25 s at the
+cold corners, so the 126 codes would take about an hour of one core a
+corner. The same codes in one run, each switch input on a
+voltage-controlled source whose gain was altered between operating
+points, kept 21 iterations a code, but four codes at ss_cold took 624 s of
+analysis on a core shared with one other run, so that form was dropped.
+
 The plan's *Time budget* gives the
 five sweeps 12 core-minutes, so the sweep stays out of the signoff bench
 and ``carry_gap`` stays on the pending list. ``make carry`` runs it, and
